@@ -39,7 +39,7 @@ signoff: build
 
 test: setup
 	$(PY) -m pytest -q -rf tests
-	@cat build/signoff/summary.txt
+	@cat build/ci_summary.txt
 
 test-fast: setup
 	$(PY) -m pytest -q -m "not slow" tests

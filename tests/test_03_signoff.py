@@ -31,6 +31,7 @@ def _label_point(ly, c, name):
 
 
 @pytest.mark.slow
+@pytest.mark.damage
 def test_drc_catches_spacing_cut(built_cells, tmp_path):
     ly, c, top = _ctx_layout("palet_inv_1")
     r = template.load().r
@@ -49,6 +50,7 @@ def test_drc_catches_spacing_cut(built_cells, tmp_path):
 
 
 @pytest.mark.slow
+@pytest.mark.damage
 def test_lvs_catches_removed_contact(built_cells, tmp_path):
     ly, c, top = _ctx_layout("palet_inv_1")
     r = template.load().r

@@ -2,6 +2,8 @@
 import re
 from pathlib import Path
 
+import pytest
+
 from palet import harness, lef
 
 
@@ -14,6 +16,7 @@ def test_lef_checker_passes_committed(built_cells):
     assert lef.check_lef(Path("views/palet.lef"), harness.BUILD / "gds") == []
 
 
+@pytest.mark.damage
 def test_lef_checker_catches_moved_pin(built_cells, tmp_path):
     text = Path("views/palet.lef").read_text()
     block = re.search(r"(MACRO palet_inv_1.*?PIN A.*?RECT )([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", text, re.S)

@@ -10,7 +10,7 @@ import pytest
 from palet import block
 
 DESIGN = "palet_rowcells"
-pytestmark = pytest.mark.slow
+pytestmark = [pytest.mark.slow, pytest.mark.routed(DESIGN)]
 
 
 @pytest.fixture(scope="module")
@@ -22,6 +22,8 @@ def block_cells():
     cells = sorted({i.master for i in mod.instances} | {"palet_tap", *block.FILLERS})
     for c in cells:
         harness.build_cell(c)
+    from conftest import ROUTED_CELLS
+    ROUTED_CELLS[DESIGN] = cells
     return cells
 
 
@@ -77,12 +79,14 @@ def test_rail_check_passes_on_final_def(flow):
     assert r["returncode"] == 0 and r["passed"], r["lines"]
 
 
+@pytest.mark.damage
 def test_planted_fault_lef_fails_rail_check(block_cells):
     res = block.run_fault(DESIGN, "lef")
     assert res["rail"]["failed"] == 2, res["rail"]["lines"]
     assert res["openroad_rc"] != 0
 
 
+@pytest.mark.damage
 def test_planted_fault_shift_fails_rail_check(flow):
     res = block.run_fault(DESIGN, "shift")
     r = res["rail"]

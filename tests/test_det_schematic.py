@@ -66,6 +66,7 @@ def test_schematic_matches_model(cell, corner, tmp_path):
 
 
 @pytest.mark.slow
+@pytest.mark.damage
 def test_damaged_schematic_fails(tmp_path):
     """Swap D and CLK inside the schematic: the comparison must fail."""
     cell = "palet_fstspcdet_1"

@@ -222,6 +222,7 @@ def _damaged_spice(tmp_path, mutate):
 
 
 @needs_ngspice
+@pytest.mark.damage
 def test_damaged_cross_coupling_fails(tmp_path):
     """Cross-coupled gates swapped (each pmos diode-connected): the bench must
     reject it (it still toggles, but draws ~100 uA static from VDDH)."""
@@ -237,6 +238,7 @@ def test_damaged_cross_coupling_fails(tmp_path):
 
 
 @needs_ngspice
+@pytest.mark.damage
 def test_damaged_input_polarity_fails(tmp_path):
     """Pull-down gates swapped (A <-> AB): X = !A, swing check fails."""
     def swap(m):
