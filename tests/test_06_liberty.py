@@ -184,6 +184,7 @@ def test_no_arc_cells_have_no_devices_or_zero_leakage():
 
 
 @pytest.mark.slow
+@pytest.mark.damage
 @pytest.mark.parametrize("cell", ["palet_inv_1", "palet_fstspcdet_1"])
 def test_damaged_table_is_caught(cell, tmp_path):
     """(c)'s comparison on a copy in which the delay value (c) would check is halved."""
@@ -207,18 +208,22 @@ def test_damaged_table_is_caught(cell, tmp_path):
 
 
 # ---------------------------------------------------------------- (e)
-@pytest.mark.slow
-def test_committed_equals_regenerated(tmp_path):
-    """Regenerate what fits the CI budget: every cell at tt, and the cheap
-    (non-flop) cells at ss and ff; compare with compare_liberty."""
+@pytest.fixture(scope="session")
+def regenerated_liberty():
+    """Every cell at every corner characterised again from the netlists built in this
+    run, into build/views/ (the committed files stay untouched)."""
+    out = L.BUILD / "views"
     t0 = time.time()
-    out = tmp_path / "views"
-    cheap = [c for c in L.CELLS if c not in L.DET]
-    paths, _ = L.generate(["tt"], out, L.CELLS)
-    p2, _ = L.generate(["ss", "ff"], out, cheap)
-    wall = time.time() - t0
-    print(f"regenerated tt (all cells) + ss/ff ({len(cheap)} cells) in {wall:.0f} s")
-    diffs = L.compare_liberty(_lib("tt"), paths[0])
-    for corner, p in zip(["ss", "ff"], p2):
-        diffs += [f"{corner}: {d}" for d in L.compare_liberty(_lib(corner), p, cells=cheap)]
-    assert not diffs, "\n".join(diffs[:40])
+    paths, _ = L.generate(CORNERS, out, L.CELLS)
+    print(f"regenerated {len(L.CELLS)} cells x {len(CORNERS)} corners in {time.time() - t0:.0f} s")
+    return dict(zip(CORNERS, paths))
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_equals_regenerated(regenerated_liberty, corner):
+    """Numbers equal within compare_liberty's stated tolerance (REL_TOL relative or
+    ABS_TOL absolute: ngspice's time-step control moves the 4th digit between
+    machines); groups, attributes and strings exactly."""
+    diffs = L.compare_liberty(_lib(corner), regenerated_liberty[corner])
+    assert not diffs, "run `make lib` and commit:\n" + "\n".join(diffs[:40])
