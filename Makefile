@@ -86,3 +86,9 @@ bank-sim: bank-gds
 
 bank: bank-gds bank-png
 	$(PY) -m pytest -q -rf tests/pending/bank_checks.py
+
+# XOR of Activ/GatPoly/Metal1 of every built palet cell against every kit cell, 8 orientations
+# (palet/xor.py); fails if any palet cell equals a kit cell.
+.PHONY: xor
+xor: build
+	$(PY) -m palet.xor
