@@ -92,3 +92,16 @@ bank: bank-gds bank-png
 .PHONY: xor
 xor: build
 	$(PY) -m palet.xor
+
+# PNG of every built cell (and of the bank when build/bank/palet_bank.gds exists), kit layer
+# colours (sg13g2.lyp) -> build/pictures/ (palet/pictures.py).  `make docs` regenerates the
+# datasheet docs/cells.md (palet/datasheet.py); `make check-docs` fails if it is stale.
+.PHONY: pictures docs check-docs
+pictures: build
+	$(PY) -m palet.pictures
+
+docs: build
+	$(PY) -m palet.datasheet
+
+check-docs: build
+	$(PY) -m palet.datasheet --check
