@@ -105,3 +105,10 @@ docs: build
 
 check-docs: build
 	$(PY) -m palet.datasheet --check
+
+# OpenROAD-flow-scripts example (examples/orfs/, palet/orfs_example.py): route a small design
+# with PALET + kit cells on platform ihp-sg13g2 into build/orfs/, then the kit DRC on the
+# merged GDS.  Needs $FLOW_HOME; takes a few minutes.
+.PHONY: flow-example
+flow-example: build
+	$(PY) -m palet.orfs_example
