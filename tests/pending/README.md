@@ -9,3 +9,7 @@ the bank is not claimed done. Run it with `.venv/bin/python -m pytest -q tests/p
 a two-flop path timed on both clock edges, one re-simulated arc per cell within 10 % of its table, a halved delay
 caught, and the committed files equal to regenerated ones. The Liberty writer landed at the end of a session
 before this file had a full run; it joins CI (as tests/test_06_liberty.py) once it has passed.
+
+`flow_example_checks.py` runs `make flow-example` (issue 7, examples/orfs/) as tests: zero detailed-route violations
+and a clean kit DRC on the merged GDS. It passes (about 4 minutes), and is kept out of CI for now because CI is near
+its 45-minute budget; move it to tests/test_11_flow_example.py to have CI run it.
