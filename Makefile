@@ -86,3 +86,29 @@ bank-sim: bank-gds
 
 bank: bank-gds bank-png
 	$(PY) -m pytest -q -rf tests/pending/bank_checks.py
+
+# XOR of Activ/GatPoly/Metal1 of every built palet cell against every kit cell, 8 orientations
+# (palet/xor.py); fails if any palet cell equals a kit cell.
+.PHONY: xor
+xor: build
+	$(PY) -m palet.xor
+
+# PNG of every built cell (and of the bank when build/bank/palet_bank.gds exists), kit layer
+# colours (sg13g2.lyp) -> build/pictures/ (palet/pictures.py).  `make docs` regenerates the
+# datasheet docs/cells.md (palet/datasheet.py); `make check-docs` fails if it is stale.
+.PHONY: pictures docs check-docs
+pictures: build
+	$(PY) -m palet.pictures
+
+docs: build
+	$(PY) -m palet.datasheet
+
+check-docs: build
+	$(PY) -m palet.datasheet --check
+
+# OpenROAD-flow-scripts example (examples/orfs/, palet/orfs_example.py): route a small design
+# with PALET + kit cells on platform ihp-sg13g2 into build/orfs/, then the kit DRC on the
+# merged GDS.  Needs $FLOW_HOME; takes a few minutes.
+.PHONY: flow-example
+flow-example: build
+	$(PY) -m palet.orfs_example
