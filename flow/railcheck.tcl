@@ -45,6 +45,7 @@ proc palet_rail__cell_net_at {inst y layer_name} {
     set mw [[$inst getMaster] getWidth]
     set mh [[$inst getMaster] getHeight]
     set nets {}
+    set spans [dict create]
     foreach it [$inst getITerms] {
         set mt [$it getMTerm]
         set st [$mt getSigType]
@@ -65,12 +66,19 @@ proc palet_rail__cell_net_at {inst y layer_name} {
                     lassign [list [expr {$mw - $x2}] [expr {$mw - $x1}]] x1 x2
                 }
                 set y1 [expr {$y1 + [$bb yMin]}]; set y2 [expr {$y2 + [$bb yMin]}]
-                if {$x2 - $x1 < $w} { continue }   ;# rails span the whole cell
-                if {$y1 <= $y && $y <= $y2} {
-                    if {[lsearch -exact $nets $nn] < 0} { lappend nets $nn }
-                }
+                if {$y1 <= $y && $y <= $y2} { dict lappend spans $nn [list $x1 $x2] }
             }
         }
+    }
+    # a rail spans the whole cell: the pin's shapes through y, merged, cover [0, w]
+    foreach nn [dict keys $spans] {
+        set reach 0
+        foreach s [lsort -integer -index 0 [dict get $spans $nn]] {
+            lassign $s x1 x2
+            if {$x1 > $reach} { break }
+            if {$x2 > $reach} { set reach $x2 }
+        }
+        if {$reach >= $w && [lsearch -exact $nets $nn] < 0} { lappend nets $nn }
     }
     if {$nets eq {}} { return "none" }
     return [join [lsort $nets] "+"]

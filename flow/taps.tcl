@@ -66,7 +66,13 @@ proc palet_double_height_masters {} {
     set out {}
     foreach inst [$block getInsts] {
         set m [$inst getMaster]
-        if {[$m getHeight] >= 2 * $rowh && [lsearch -exact $out [$m getName]] < 0} {
+        # only cells with signal pins carry devices that need a tap beside them;
+        # the double-height tap, fills and VDDH tie are physical cells
+        set logic 0
+        foreach mt [$m getMTerms] {
+            if {[lsearch -exact {POWER GROUND} [$mt getSigType]] < 0} { set logic 1 }
+        }
+        if {$logic && [$m getHeight] >= 2 * $rowh && [lsearch -exact $out [$m getName]] < 0} {
             lappend out [$m getName]
         }
     }

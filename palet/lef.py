@@ -51,6 +51,18 @@ def _macro_class(info):
     return "CORE"
 
 
+def net_metal(seed: db.Region, m1: db.Region, m2: db.Region, via1: db.Region) -> tuple:
+    """(Metal1, Metal2) of the net that contains `seed` (Metal1), followed through Via1."""
+    net1, net2 = m1.interacting(seed), db.Region()
+    while True:   # m1 and m2 are merged: each polygon is one island, counts only grow
+        new2 = m2.interacting(via1.interacting(net1))
+        new1 = m1.interacting(via1.interacting(new2)) + m1.interacting(seed)
+        new1 = m1.interacting(new1)
+        if new1.count() == net1.count() and new2.count() == net2.count():
+            return net1, net2
+        net1, net2 = new1, new2
+
+
 def macro_text(gds: Path, info: dict) -> str:
     t = _template.load()
     r = t.r
@@ -68,11 +80,21 @@ def macro_text(gds: Path, info: dict) -> str:
             labels.append((it.shape().text.string, db.Point(d.x, d.y)))
     pins = {}
     m1 = m1.merged()
-    for poly in m1.interacting(m1pin).each():   # a pin is all Metal1 of its net in the cell
+    for poly in m1.interacting(m1pin).each():   # the labelled Metal1 shape of each pin
         names = {n for n, p in labels if poly.inside(p)}
         if len(names) != 1:
             raise ValueError(f"{gds}: a Metal1 pin shape of {name} carries labels {sorted(names)}")
         pins.setdefault(names.pop(), db.Region()).insert(poly)
+    # A pin is all metal of its net in the cell: Metal1 islands and Metal2 joined to the
+    # labelled shape through Via1 are port shapes, not obstructions (as OBS they keep the
+    # router's via pads away from the pin's own net, DRT-0073 on palet_tspcsdet_2/CLK).
+    via1 = db.Region(c.begin_shapes_rec(ly.layer(*r.layer("Via1"))))
+    m2 = m2.merged()
+    pins_m2 = {}
+    for pn in list(pins):
+        if pn in ("VDD", "VSS", "VDDH"):
+            continue
+        pins[pn], pins_m2[pn] = net_metal(pins[pn], m1, m2, via1)
     W, H = info["width"], info["height"]
     lines = [f"MACRO {name}", f"  CLASS {_macro_class(info)} ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;", f"  SIZE {_f(W)} BY {_f(H)} ;", "  SYMMETRY X Y ;",
@@ -86,7 +108,12 @@ def macro_text(gds: Path, info: dict) -> str:
             for poly in m2pin.each():
                 if poly.inside(db.Point(d.x, d.y)):
                     pins2.setdefault(it.shape().text.string, db.Region()).insert(poly)
+    for pn, shapes in pins_m2.items():
+        if not shapes.is_empty():
+            pins2.setdefault(pn, db.Region()).insert(shapes)
     m2 = m2 - m2pin
+    for shapes in pins_m2.values():
+        m2 = m2 - shapes
     order = sorted(set(pins) | set(pins2), key=lambda n: (n in ("VDD", "VSS", "VDDH"), n))
     for pn in order:
         if pn in ("VDD", "VDDH"):
@@ -106,6 +133,8 @@ def macro_text(gds: Path, info: dict) -> str:
                 lines += [f"        RECT {_f(a)} {_f(b)} {_f(cc)} {_f(d)} ;" for a, b, cc, d in _decompose(shapes[pn])]
         lines += ["    END", f"  END {pn}"]
     obs1 = m1.not_interacting(m1pin)
+    for pn, shapes in pins.items():
+        obs1 = obs1 - shapes
     if not obs1.is_empty() or not m2.is_empty():
         lines.append("  OBS")
         if not obs1.is_empty():
@@ -250,12 +279,15 @@ def check_lef(path: Path, gds_dir: Path | None = None, minimum: int = 2) -> list
             ly = db.Layout()
             ly.read(str(gds))
             c = ly.cell(name)
-            pinreg = db.Region(c.begin_shapes_rec(ly.layer(*t.r.layer("Metal1.pin")))).merged()
-            pinreg = db.Region(c.begin_shapes_rec(ly.layer(*t.r.layer("Metal1")))).merged().interacting(pinreg)
+            lay = lambda n: db.Region(c.begin_shapes_rec(ly.layer(*t.r.layer(n)))).merged()
+            m1, m2, via1 = lay("Metal1"), lay("Metal2"), lay("Via1")
+            pin1, pin2 = net_metal(m1.interacting(lay("Metal1.pin")), m1, m2, via1)
+            pin2 += lay("Metal2.pin")
             for pn, p in m.pins.items():
-                lefreg = db.Region([_box(x0, y0, x1, y1) for l, x0, y0, x1, y1 in p["rects"] if l == "Metal1"])
-                if not (lefreg - pinreg).is_empty():
-                    problems.append(f"{path}:{p['line']}: {name}/{pn} is off its shape in {gds.name}")
+                for layer, gdsreg in (("Metal1", pin1), ("Metal2", pin2)):
+                    lefreg = db.Region([_box(x0, y0, x1, y1) for l, x0, y0, x1, y1 in p["rects"] if l == layer])
+                    if not (lefreg - gdsreg).is_empty():
+                        problems.append(f"{path}:{p['line']}: {name}/{pn} ({layer}) is off its shape in {gds.name}")
     return problems
 
 
