@@ -55,7 +55,7 @@ def _stick_cells():
 
 def _routed_cells():
     from . import block
-    mod = block.parse_verilog(block.FLOW / "designs" / "palet_rowcells.v", "palet_rowcells")
+    mod = block.parse_verilog(block.FLOW / "designs" / "palet_allcells.v", "palet_allcells")
     return {i.master for i in mod.instances} | {"palet_tap"}
 
 
@@ -70,7 +70,7 @@ PROOFS = (
     ("LVS", "test_03_signoff.py", "harness.stick_cells()", _stick_cells),
     ("abutment", "test_03_signoff.py", "harness.stick_cells()", _stick_cells),
     ("PEX tt/ss", "test_05_pex.py", "harness.stick_cells()", _stick_cells),
-    ("routed", "test_07_block.py", "palet_rowcells", _routed_cells),
+    ("routed", "test_07_block.py", "palet_allcells", _routed_cells),
     ("XOR", "test_08_xor.py", "palet_gds_files", _stick_cells),
     ("Liberty", "test_06_liberty.py", "palet_typ_1p20V_27C", _liberty_cells),
 )

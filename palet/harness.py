@@ -147,8 +147,9 @@ def abutment_gds(cell: str) -> tuple[Path, str]:
     """Single height: two rows sharing the VDD rail (second row mirrored in Y); in
     each row kit cell | cell | tap | cell | cell mirrored in X | tap | cell | kit cell.
     Double height: the same sequence in a double-height slot (single-height cells
-    stacked), between a mirrored single-height row below and an upright one above,
-    each of kit cell | tap | palet cells | tap | kit cell."""
+    stacked), a second double-height slot stacked on it (the cell upright, mirrored
+    upside down and rotated), between a mirrored single-height row below and an
+    upright one above, each of kit cell | tap | palet cells | tap | kit cell."""
     name = f"{cell}__abut"
     ly = db.Layout()
     ly.dbu = 0.001
@@ -173,9 +174,20 @@ def abutment_gds(cell: str) -> tuple[Path, str]:
             else:
                 x += _stack(top, cc, x, y0)
         width = x
+        # a second double-height slot stacked on the first (sharing its top VSS rail), the
+        # cell upright, mirrored upside down and rotated, shifted so that its islands
+        # (ThickGateOx, 3.3 V NWell) face the first slot's only in part (TGO.e, NW.b1)
+        y1 = y0 + t.dh_h
+        x = 0.0
+        for cc, mode in ((kit, None), (tap, None), (c, "my"), (c, "r180"), (tap, None), (c, ""), (kit, None)):
+            if mode is None:
+                x += _stack(top, cc, x, y1)
+            else:
+                x += _place(top, cc, x, y1, mirror_x=(mode == "r180"), mirror_y=(mode in ("my", "r180")))
+        width = max(width, x)
         others = [_import_cell(ly, gds_path(n), n) for n in ("palet_inv_1", "palet_buf_1", "palet_tiehi")
                   if gds_path(n).exists()]
-        for y, flip in ((0.0, True), (y0 + t.dh_h, False)):
+        for y, flip in ((0.0, True), (y1 + t.dh_h, False)):
             x = 0.0
             row = [kit, tap] + others + [tap] + others + [kit]
             for cc in row:

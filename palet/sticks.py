@@ -711,11 +711,12 @@ def _double_height_wells(B, st, W, H, info):
                                           f"{bx.center().y * DBU:.2f}) is closer than {r.NW_d1} to the 3.3 V NWell")
         if not n_gate.interacting(psd_reg.sized(round(r.pSD_j1 / DBU) - 1)).is_empty():
             B.err(blk.line, f"rule pSD.j1 cannot be met: pSD of block {blk.name} is closer than {r.pSD_j1} to an NMOS gate")
-        lo_lim, hi_lim = t.tie_half + r.TGO_b, H - t.tie_half - r.TGO_b
-        if tgo.bottom < round(lo_lim / DBU) or tgo.top > round(hi_lim / DBU) or tgo.left < round(r.TGO_b / DBU) \
-                or tgo.right > round((W - r.TGO_b) / DBU):
-            B.err(blk.line, f"rule TGO.b cannot be met: ThickGateOx of block {blk.name} comes closer than {r.TGO_b} "
-                            f"to the rails' tie strips or the cell sides")
+        side = max(r.TGO_b, r.TGO_e / 2)   # a neighbour's ThickGateOx may be as close on its side
+        lo_lim, hi_lim = t.tgo_edge, H - t.tgo_edge
+        if tgo.bottom < round(lo_lim / DBU) or tgo.top > round(hi_lim / DBU) or tgo.left < round(side / DBU) \
+                or tgo.right > round((W - side) / DBU):
+            B.err(blk.line, f"rules TGO.b/TGO.e cannot be met: ThickGateOx of block {blk.name} comes closer than "
+                            f"{t.tgo_edge} to the top or bottom edge or {side} to a cell side")
 
 
 def _is_tie(B, bx):

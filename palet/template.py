@@ -63,7 +63,9 @@ class Template:
     edge_m1: float         # minimum distance from a cell side to Metal1 that is not a rail
     nwell_ext: float       # NWell drawn past the cell sides (NW.c for P+Activ at edge_act)
     psd_ext: float         # pSD drawn past the cell sides (pSD.c for P+Activ at edge_act)
-    n_bot_hv: float        # bottom of a thick-oxide NMOS Activ (ThickGateOx TGO.a inside, TGO.b to the tie strip)
+    n_bot_hv: float        # bottom of a thick-oxide NMOS Activ (ThickGateOx TGO.a inside, tgo_edge below)
+    tgo_edge: float        # ThickGateOx keeps this far from the outer edges: TGO.b to the tie strip, and half
+                           # of TGO.e so that double-height cells stacked or abutted keep TGO.e between islands
     hv_well_edge: float    # a 3.3 V NWell keeps this far from the cell sides (NW.b1 + nwell_ext)
     vddh_w: float          # width of the VDDH Metal2 stripe (the kit's rail width)
 
@@ -124,7 +126,8 @@ def _build(key) -> Template:
         edge_m1=_up(r.M1_b / 2, grid),
         nwell_ext=_up(max(r.NW_c - edge_act, r.NW_e), grid),   # P+ Activ at the side; a tie strip at the side
         psd_ext=_up(r.pSD_c - edge_act, grid),
-        n_bot_hv=_up(tie_half + r.TGO_b + max(r.TGO_a, r.TGO_c), grid),
+        n_bot_hv=_up(_up(max(tie_half + r.TGO_b, r.TGO_e / 2), grid) + max(r.TGO_a, r.TGO_c), grid),
+        tgo_edge=_up(max(tie_half + r.TGO_b, r.TGO_e / 2), grid),
         hv_well_edge=_up(_up(max(r.NW_c - edge_act, r.NW_e), grid) + r.NW_b1, grid),
         vddh_w=rail_w,
     )
@@ -162,7 +165,8 @@ def markdown() -> str:
         ("Metal2 from any cell edge", _up(r.Mn_b / 2, t.grid), f"M2.b {r.Mn_b} / 2"),
         ("max NMOS / PMOS width (1.2 V rows)", f"{round(t.n_top_max - t.n_bot, 3)} / {round(t.p_top - t.p_bot_min, 3)}", "between the rails' ties and the well edge"),
         ("contact-to-gate slot pitch (L = 0.13)", t.slot_half_pitch(0.13), f"Cnt.a/2 + Cnt.f {r.Cnt_f} + L/2"),
-        ("thick-oxide NMOS Activ bottom", t.n_bot_hv, f"tie {t.tie_half} + TGO.b {r.TGO_b} + max(TGO.a {r.TGO_a}, TGO.c {r.TGO_c})"),
+        ("ThickGateOx from the cell's outer edges", t.tgo_edge, f"max(tie {t.tie_half} + TGO.b {r.TGO_b}, TGO.e {r.TGO_e} / 2)"),
+        ("thick-oxide NMOS Activ bottom", t.n_bot_hv, f"ThickGateOx edge {t.tgo_edge} + max(TGO.a {r.TGO_a}, TGO.c {r.TGO_c})"),
         ("3.3 V NWell from the cell sides", t.hv_well_edge, f"NW.b1 {r.NW_b1} + the 1.2 V NWell overhang {t.nwell_ext}"),
         ("3.3 V NWell around PMOS / VDDH ties", r.NW_c1, "NW.c1 / NW.e1"),
         ("ThickGateOx around Activ / gates", f"{r.TGO_a} / {r.TGO_c}", "TGO.a / TGO.c"),

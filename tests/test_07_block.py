@@ -1,5 +1,5 @@
 """The project's OpenROAD block flow (palet/block.py, flow/block.tcl) on
-flow/designs/palet_rowcells.v: routed without violations, PALET rail check
+flow/designs/palet_allcells.v: routed without violations, PALET rail check
 passed, merged GDS clean under the kit DRC and matching its Verilog under the
 kit LVS; planted rail faults (LEF with VDD outer rails, an up-shifter moved by
 one row in the DEF) fail the rail check."""
@@ -9,7 +9,7 @@ import pytest
 
 from palet import block
 
-DESIGN = "palet_rowcells"
+DESIGN = "palet_allcells"
 pytestmark = [pytest.mark.slow, pytest.mark.routed(DESIGN)]
 
 
@@ -32,12 +32,14 @@ def flow(block_cells):
     return block.run(DESIGN)
 
 
-def test_design_uses_every_logic_cell_and_two_upshifters():
+def test_design_uses_every_cell():
+    """Every PALET cell with a stick file is instantiated, except the row tap and
+    fillers, which the flow inserts itself (checked in the DEF below)."""
+    from palet import harness
     mod = block.parse_verilog(block.FLOW / "designs" / f"{DESIGN}.v", DESIGN)
-    used = [i.master for i in mod.instances]
-    for c in ("palet_inv_1", "palet_inv_2", "palet_buf_1", "palet_buf_2", "palet_tiehi", "palet_tielo"):
-        assert used.count(c) >= 2, c
-    assert used.count("palet_lsup_1") == 2
+    used = {i.master for i in mod.instances}
+    missing = set(harness.stick_cells()) - used - {"palet_tap", *block.FILLERS}
+    assert not missing, f"{DESIGN}.v does not use {sorted(missing)}"
 
 
 def test_openroad_ran(flow):
