@@ -23,6 +23,8 @@ import klayout.db as db
 from . import template as _template
 
 SUPPLIES = ("VDD", "VSS", "VDDH")
+TIE_NETS = ("VSS", "VDDH", "VDD")     # substrate tie; NWell ties (a 3.3 V island on VDDH or on VDD)
+WELL_NETS = ("VDDH", "VDD")
 KINDS = ("logic", "tap", "fill", "hvtie")
 LAYER_NAMES = {"m1": "Metal1", "m2": "Metal2", "gp": "GatPoly"}
 ROWS = {1: ("p", "n"), 2: ("n0", "p0", "p1", "n1")}
@@ -277,14 +279,15 @@ class RowFrame:
 def row_frame(t, height: int, row: str, thick: bool) -> RowFrame:
     r = t.r
     nb = t.n_bot_hv if thick else t.n_bot
-    supply_p = None if thick else "VDD"
+    # a PMOS row's rail is VDD, thick or thin: a thick PMOS with source VDD (a
+    # down-shifter's input stage) is strapped to it; VDDH diffusions are wired
     if height == 1:
         return {"n": RowFrame("n", nb, True, 0.0, "VSS"),
-                "p": RowFrame("p", t.p_top, False, t.row_h, supply_p)}[row]
+                "p": RowFrame("p", t.p_top, False, t.row_h, "VDD")}[row]
     H = t.dh_h
     return {"n0": RowFrame("n", nb, True, 0.0, "VSS"),
-            "p0": RowFrame("p", t.p_top, False, t.row_h, supply_p),
-            "p1": RowFrame("p", round(H - t.p_top, 6), True, t.row_h, supply_p),
+            "p0": RowFrame("p", t.p_top, False, t.row_h, "VDD"),
+            "p1": RowFrame("p", round(H - t.p_top, 6), True, t.row_h, "VDD"),
             "n1": RowFrame("n", round(H - nb, 6), False, H, "VSS")}[row]
 
 
@@ -544,8 +547,8 @@ def compile_stick(path) -> tuple[db.Layout, dict]:
         B.add("Cont", c, net, ln)
         B.add("Metal1", _landing(x, y, t), net, ln)
     for net, p, ln in st.ties:
-        if net not in ("VSS", "VDDH"):
-            B.err(ln, f"tie {net}: a tie is VSS (substrate) or VDDH (3.3 V NWell)")
+        if net not in TIE_NETS:
+            B.err(ln, f"tie {net}: a tie is VSS (substrate), VDDH or VDD (NWell)")
         x, y = pt(p, ln)
         a = max(cont / 2 + cenc, _template._up(math.sqrt(r.Act_d) / 2, t.grid))   # Cnt.c and Act.d
         B.add("Activ", _b(x - a, y - a, x + a, y + a), None, ln)
@@ -681,7 +684,13 @@ def _double_height_wells(B, st, W, H, info):
             B.add("pSD", _b(-t.psd_ext, H - t.psd_top, ps_r, H - t.well_y))
             info.setdefault("lv_well", []).append((-t.nwell_ext, t.well_y, nw_r, H - t.well_y))
             continue
-        ties = db.Region([bx for bx, n, _ in B.shapes.get("_tie", []) if n == "VDDH" and inblk(bx)])
+        tie_items = [(bx, n, ln) for bx, n, ln in B.shapes.get("_tie", []) if n in WELL_NETS and inblk(bx)]
+        well_nets = sorted({n for _, n, _ in tie_items})
+        if len(well_nets) > 1:
+            B.err(max(ln for _, _, ln in tie_items), f"block {blk.name}: its 3.3 V NWell island is tied to both "
+                                                     f"{' and '.join(well_nets)} (one island, one net)")
+        well_net = well_nets[0] if well_nets else "VDDH"
+        ties = db.Region([bx for bx, _, _ in tie_items])
         nw = (p_act.sized(round(r.NW_c1 / DBU)) + ties.sized(round(r.NW_e1 / DBU))).bbox()
         psd_reg = (p_act.sized(round(r.pSD_c / DBU)) + p_gate.sized(round(r.pSD_i1 / DBU))).merged()
         psd_reg = db.Region([pp.bbox() for pp in psd_reg.each()]).merged()
@@ -699,12 +708,14 @@ def _double_height_wells(B, st, W, H, info):
         if nw.left < round(edge / DBU) or nw.right > round((W - edge) / DBU):
             B.err(blk.line, f"3.3 V NWell of block {blk.name} is closer than {edge} (NW.b1 + the 1.2 V well overhang) "
                             f"to a cell side: widen the cell or move the block (at=...)")
+        # NW.b1 to the 1.2 V (VDD) well; an island on VDD is the same net: NW.b
+        sep, rule = (r.NW_b, "NW.b") if well_net == "VDD" else (r.NW_b1, "NW.b1")
         for lw in info.get("lv_well", []):
-            if _box_dist(nw, _b(*lw)) < r.NW_b1 - 1e-9:
-                B.err(blk.line, f"rule NW.b1 cannot be met: 3.3 V NWell of block {blk.name} is closer than "
-                                f"{r.NW_b1} to the 1.2 V NWell")
+            if _box_dist(nw, _b(*lw)) < sep - 1e-9:
+                B.err(blk.line, f"rule {rule} cannot be met: 3.3 V NWell ({well_net}) of block {blk.name} is closer "
+                                f"than {sep} to the 1.2 V NWell")
         for bx, _, ln in acts:
-            if not _is_p_row(bx, t, H) and not any(n == "VDDH" and b2 == bx for b2, n, _ in B.shapes.get("_tie", [])):
+            if not _is_p_row(bx, t, H) and not any(n in WELL_NETS and b2 == bx for b2, n, _ in B.shapes.get("_tie", [])):
                 if _box_dist(nw, bx) < r.NW_d1 - 1e-9 and not nw.overlaps(bx) or (nw.overlaps(bx) and not _is_p_row(bx, t, H)
                                                                                    and not _is_tie(B, bx)):
                     B.err(ln or blk.line, f"rule NW.d1 cannot be met: N+ Activ near ({bx.center().x * DBU:.2f}, "
