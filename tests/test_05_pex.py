@@ -297,3 +297,20 @@ def test_pex_not_a_noop():
     assert a["tpd"] is not None and b["tpd"] is not None
     assert abs(a["tpd"] - b["tpd"]) >= 0.01 * b["tpd"], \
         f"{cell}: extracted delay {a['tpd']:.4e} s equals schematic {b['tpd']:.4e} s"
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if re.match(r"^palet_lsdn_\d+$", c)])
+def test_pex_down_shifter_supply_ranges(cell):
+    """Down-shifter on its extracted netlist at tt and ss over VDDH 3.0/3.3/3.6 x
+    VDD 1.08/1.2/1.32 (palet.hvbench.down_sweep, 10 fF): X within 5 % of VDD and
+    ground, both edges measured, static VDD current at most hvbench.STATIC_MAX
+    in both states."""
+    from palet import hvbench
+    res = hvbench.down_sweep(extracted(cell), cell)
+    assert len(res) == len(hvbench.CORNERS) * len(hvbench.VDDH_SET) * len(hvbench.VDD_SET)
+    for r in res:
+        print(f"{cell} {r['corner']} VDDH {r['vddh']} VDD {r['vdd']}: tplh {r['tplh']} tphl {r['tphl']} "
+              f"X {r['vx_lo']}/{r['vx_hi']} I(VDD) lo/hi {r['i_vdd_lo']}/{r['i_vdd_hi']}")
+    bad = [(r["corner"], r["vddh"], r["vdd"], r["vx_lo"], r["vx_hi"], r["tplh"], r["tphl"],
+            r["i_vdd_lo"], r["i_vdd_hi"]) for r in res if not r["ok"]]
+    assert not bad, bad

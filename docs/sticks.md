@@ -40,6 +40,24 @@ have the same number of slots and share the x positions: slot `i` sits at
 - When the p and n gates of a slot carry the same net, one poly stripe crosses
   both rows; otherwise each row gets its own stripe.
 
+## Double-height cells (`height 2`)
+
+Rows `n0: p0: p1: n1:` bottom to top (VSS, VDD, VSS rails); `block NAME [at=X]`
+starts a block of slots (a 1.2 V block first, at the left edge), `oxide thick`
+makes its devices sg13_hv; `vddh X` draws the VDDH Metal2 stripe (the VDDH pin).
+
+- `VDD` diffusion in a `p0:`/`p1:` row is strapped to the VDD middle rail,
+  thin or thick oxide (a thick PMOS with source VDD: the down-shifter's input);
+  `VDDH` diffusion is wired by the stick file (to the stripe).
+- `tie NET X,Y` draws a tie: `VSS` a substrate tie (in pSD); `VDDH` or `VDD`
+  an NWell tie.  A thick block's NWell island (around its PMOS and its NWell
+  ties) takes the net of its ties, one net per island (two nets are an error);
+  an island without a tie is checked as a VDDH one.  A VDDH island keeps NW.b1 from the
+  1.2 V (VDD) well; a VDD island is the same net and keeps NW.b.  Every island
+  keeps the template's distance from the cell sides (NW.b1 + the 1.2 V well
+  overhang), since a neighbour may bring a VDDH island.  A tie whose Metal1
+  landing sits on a rail is joined to it (`tie VDD X,3.78`).
+
 ## Points
 
 `X,Y` where X is `sN` (slot N), `gK` (Metal2 track K: x = K*0.48), a number in

@@ -49,6 +49,8 @@ The LEF checker (`palet/lef.py`) uses the same grid: x = k * Metal2 pitch, y = j
 - Double-height cells: VSS on both outer rails, VDD in the middle. The 1.2 V part continues the rows' VDD
   NWell band from the left edge; the 3.3 V part has its own NWell island on VDDH with its own NWell tie,
   NW.b1 from every 1.2 V well and from both cell sides, and one ThickGateOx kept TGO.b from the rails' ties.
+  A thick PMOS with source VDD (palet_lsdn_1) sits in an island tied to VDD instead: NW.b from the
+  1.2 V well (same net), NW.b1 + the overhang from the cell sides as any island.
 - A double-height cell with a 1.2 V block is placed with a tap (or a stack of two taps) directly on its
   left: its 1.2 V NWell joins the rows' band only there (the 3.3 V part cuts it off on the right).
 - DigiBnd is not used: every thick-oxide rule applies at its full (non-digital) value.
