@@ -199,12 +199,13 @@ def _cache_file(key, fn, args, nets: Dict[str, Netlist]) -> Path:
 
 def characterize(cells: Sequence[str], corners: Sequence[str], jobs: Optional[int] = None,
                  use_extracted: bool = True, log=sys.stderr,
-                 cache: bool = False) -> Tuple[dict, Dict[str, Netlist], float]:
+                 cache: bool = False, job_fn=None) -> Tuple[dict, Dict[str, Netlist], float]:
     """Run every simulation of `cells` x `corners` on `jobs` workers (default
-    nproc).  cache: reuse results of identical jobs from build/liberty/cache
-    (same netlist bytes, arguments and bench sources).  A failing job stops
-    the run (pending jobs are cancelled) and is re-raised.  Returns (results
-    by key, netlists, wall seconds)."""
+    nproc); job_fn(cells, corner, nets) lists the jobs (default _jobs).
+    cache: reuse results of identical jobs from build/liberty/cache (same
+    netlist bytes, arguments and bench sources).  A failing job stops the
+    run (pending jobs are cancelled) and is re-raised.  Returns (results by
+    key, netlists, wall seconds)."""
     import pickle
     t0 = time.time()
     nets = {c: netlist_for(c, use_extracted) for c in cells}
@@ -214,7 +215,7 @@ def characterize(cells: Sequence[str], corners: Sequence[str], jobs: Optional[in
               + (f" ({n.note})" if n.note else ""), file=log, flush=True)
     todo = []
     for corner in corners:
-        todo += _jobs(cells, corner, nets)
+        todo += (job_fn or _jobs)(cells, corner, nets)
     todo.sort(key=lambda j: -j[0])  # longest first
     workers = jobs or os.cpu_count() or 2
     res = {}
@@ -560,29 +561,9 @@ def _write_det(w: W, cell: str, corner: str, res: dict):
     w.close()
 
 
-def library_text(corner: str, cells: Sequence[str], res: dict, nets: Dict[str, Netlist]) -> str:
-    name, section, vdd, temp = LIBS[corner]
-    w = W()
-    w("/*")
-    w(f" {name}: PALET 1.2 V cells for IHP SG13G2, characterised with ngspice")
-    w(f" by palet.liberty (models {section}, VDD {vdd:.2f} V, {temp:g} C).")
-    w(" Inputs: ideal ramps, 20-80 % transition = index_1; outputs: ideal load = index_2.")
-    w(" Delays 50 % -> 50 %, transitions 20 % -> 80 %.  Internal energy from the cell's")
-    w(" supply: rising outputs exclude the load's C*VDD^2; negative values are charge")
-    w(" returned to VDD (gate-to-source coupling).  Leakage: DC operating points")
-    w(" (flops: 1 us static states, palet.charz.bench.leakage).")
-    w(f" Numbers: {NUM_DIGITS} significant digits.  Regenerated files are compared with")
-    w(f" palet.liberty.compare_liberty: {REL_TOL:.0%} relative or {ABS_TOL:g} absolute.")
-    w(" Netlists used:")
-    for c in cells:
-        n = nets[c]
-        src = ("extracted (palet.extract, Magic RC)" if n.source == "extracted"
-               else "schematic (build/net/" + c + ".spice)")
-        w(f"   {c}: {src}")
-    w(" Dual-edge flops (palet_*det_*): dont_use, clocked_on CLK with rising_edge AND")
-    w(" falling_edge arcs; they capture on both clock edges.")
-    w("*/")
-    w.open(f"library ({name})")
+def lib_preamble(w: W, name: str, vdd: float, temp: float, rails: Dict[str, float]):
+    """Library-level attributes, operating conditions and table templates
+    (shared with palet.hvliberty); rails: supply name -> volts for voltage_map."""
     w("technology (cmos);")
     for k, v in LIB_ATTRS:
         w(f"{k} : {v};")
@@ -591,7 +572,8 @@ def library_text(corner: str, cells: Sequence[str], res: dict, nets: Dict[str, N
     w(f"nom_voltage : {fnum(vdd)};")
     w(f"nom_temperature : {fnum(temp)};")
     w(f"default_max_transition : {_ns(SLEWS[-1])};")
-    w(f"voltage_map (VDD, {fnum(vdd)});")
+    for r, v in rails.items():
+        w(f"voltage_map ({r}, {fnum(v)});")
     w("voltage_map (VSS, 0);")
     w.open(f"operating_conditions ({name})")
     w("process : 1;")
@@ -615,6 +597,32 @@ def library_text(corner: str, cells: Sequence[str], res: dict, nets: Dict[str, N
     w("variable_1 : input_transition_time;")
     w(f'index_1 ("{", ".join(_ns(x) for x in SLEWS)}");')
     w.close()
+
+
+def library_text(corner: str, cells: Sequence[str], res: dict, nets: Dict[str, Netlist]) -> str:
+    name, section, vdd, temp = LIBS[corner]
+    w = W()
+    w("/*")
+    w(f" {name}: PALET 1.2 V cells for IHP SG13G2, characterised with ngspice")
+    w(f" by palet.liberty (models {section}, VDD {vdd:.2f} V, {temp:g} C).")
+    w(" Inputs: ideal ramps, 20-80 % transition = index_1; outputs: ideal load = index_2.")
+    w(" Delays 50 % -> 50 %, transitions 20 % -> 80 %.  Internal energy from the cell's")
+    w(" supply: rising outputs exclude the load's C*VDD^2; negative values are charge")
+    w(" returned to VDD (gate-to-source coupling).  Leakage: DC operating points")
+    w(" (flops: 1 us static states, palet.charz.bench.leakage).")
+    w(f" Numbers: {NUM_DIGITS} significant digits.  Regenerated files are compared with")
+    w(f" palet.liberty.compare_liberty: {REL_TOL:.0%} relative or {ABS_TOL:g} absolute.")
+    w(" Netlists used:")
+    for c in cells:
+        n = nets[c]
+        src = ("extracted (palet.extract, Magic RC)" if n.source == "extracted"
+               else "schematic (build/net/" + c + ".spice)")
+        w(f"   {c}: {src}")
+    w(" Dual-edge flops (palet_*det_*): dont_use, clocked_on CLK with rising_edge AND")
+    w(" falling_edge arcs; they capture on both clock edges.")
+    w("*/")
+    w.open(f"library ({name})")
+    lib_preamble(w, name, vdd, temp, {"VDD": vdd})
     for c in sorted(cells):
         write_cell(w, c, corner, res, nets[c])
     w.close()

@@ -131,18 +131,52 @@ def _pct(vdd: float, f: float) -> str:
 COMB_T_RISE, COMB_T_FALL, COMB_T_END = 1e-9, 5e-9, 9e-9
 
 
+def _sfx(port: str) -> str:
+    """Source/node/measure suffix of a supply port ('' for VDD: the 1.2 V decks keep their names)."""
+    return "" if port == "VDD" else port.lower()
+
+
+def _rails(corner: str, supplies: Optional[Dict[str, float]]) -> Dict[str, float]:
+    return dict(supplies) if supplies else {"VDD": vdd_of(corner)}
+
+
+def _tie_nets(lines: List[str], ties: Optional[Dict[str, float]]) -> Dict[str, str]:
+    """Constant side inputs: one ideal source per tied port; returns port -> net."""
+    nets = {}
+    for p, v in sorted((ties or {}).items()):
+        lines.append(f"VT{p.lower()} t{p.lower()} 0 {v:.6g}")
+        nets[p] = f"t{p.lower()}"
+    return nets
+
+
 def comb_tables(spice: Path, subckt: str, inp: str, out: str, inverting: bool,
-                corner: str, slews: Sequence[float], loads: Sequence[float]) -> dict:
+                corner: str, slews: Sequence[float], loads: Sequence[float], *,
+                supplies: Optional[Dict[str, float]] = None,
+                ties: Optional[Dict[str, float]] = None, vin: Optional[float] = None,
+                vout: Optional[float] = None, out_supply: str = "VDD") -> dict:
     """Delay/transition/internal-energy tables [slew][load] for both output
     directions, and the input pin capacitance (rise/fall, mean over all
     slews and loads).  One deck: an input source per slew, an instance with
-    its own supply per (slew, load)."""
-    vdd = vdd_of(corner)
-    half = _pct(vdd, 0.5)
+    its own supply per (slew, load).
+
+    Multi-supply cells (palet.hvliberty): `supplies` maps supply ports to
+    volts (default {"VDD": VDD of the corner}; every instance gets its own
+    source per supply), `ties` holds side inputs at constant volts, `vin` /
+    `vout` are the input and output swings (default VDD; thresholds are
+    fractions of them) and the load's C*vout^2 is taken off `out_supply`'s
+    energy.  out[d]["energy_pg"][port] holds each supply's energy table;
+    out[d]["energy"] is their sum."""
+    sup = _rails(corner, supplies)
+    if out_supply not in sup:
+        raise NldmError(f"{subckt}: output supply {out_supply} not among {sorted(sup)}")
+    vin = vdd_of(corner) if vin is None else vin
+    vout = vdd_of(corner) if vout is None else vout
+    half = _pct(vout, 0.5)
     lines = _header(spice, subckt, corner, "comb")
+    tied = _tie_nets(lines, ties)
     meas, names = [], []
     for i, s in enumerate(slews):
-        lines.append(f"VIN{i} in{i} 0 " + pwl(0, [(COMB_T_RISE, 1), (COMB_T_FALL, 0)], s, vdd))
+        lines.append(f"VIN{i} in{i} 0 " + pwl(0, [(COMB_T_RISE, 1), (COMB_T_FALL, 0)], s, vin))
         r = ramp_time(s)
         for edge, t0, t1 in (("r", COMB_T_RISE, COMB_T_FALL), ("f", COMB_T_FALL, COMB_T_END)):
             a, b = t0 - r / 2 - DELTA, t1 - r / 2 - DELTA
@@ -151,9 +185,11 @@ def comb_tables(spice: Path, subckt: str, inp: str, out: str, inverting: bool,
             names.append(q)
         for j, c in enumerate(loads):
             k = f"{i}_{j}"
-            lines.append(f"VS{k} vs{k} 0 {vdd}")
-            lines.append(x_card(spice, subckt, {inp: f"in{i}", out: f"o{k}", "VDD": f"vs{k}",
-                                                 "VSS": "0"}, f"X{k}"))
+            nets = dict(tied, **{inp: f"in{i}", out: f"o{k}", "VSS": "0"})
+            for p, v in sup.items():
+                lines.append(f"VS{k}{_sfx(p)} vs{k}{_sfx(p)} 0 {v}")
+                nets[p] = f"vs{k}{_sfx(p)}"
+            lines.append(x_card(spice, subckt, nets, f"X{k}"))
             lines.append(f"CL{k} o{k} 0 {c:.6e}")
             for edge, t0, t1 in (("r", COMB_T_RISE, COMB_T_FALL), ("f", COMB_T_FALL, COMB_T_END)):
                 # output direction for this input edge
@@ -161,58 +197,76 @@ def comb_tables(spice: Path, subckt: str, inp: str, out: str, inverting: bool,
                        ("RISE" if edge == "r" else "FALL")
                 td = t0 - r / 2
                 a, b = t0 - r / 2 - DELTA, t1 - r / 2 - DELTA
-                lo, hi = (_pct(vdd, SLEW_LO), _pct(vdd, SLEW_HI)) if odir == "RISE" else \
-                         (_pct(vdd, SLEW_HI), _pct(vdd, SLEW_LO))
+                lo, hi = (_pct(vout, SLEW_LO), _pct(vout, SLEW_HI)) if odir == "RISE" else \
+                         (_pct(vout, SLEW_HI), _pct(vout, SLEW_LO))
                 for nm, lvl in (("t50", half), ("ta", lo), ("tb", hi)):
                     meas.append(f".meas tran {nm}{edge}{k} WHEN v(o{k})={lvl} {odir}=1 TD={td:.6e}")
                     names.append(f"{nm}{edge}{k}")
-                meas.append(f".meas tran e{edge}{k} INTEG i(vs{k}) FROM={a:.6e} TO={b:.6e}")
-                names.append(f"e{edge}{k}")
+                for p in sup:
+                    meas.append(f".meas tran e{edge}{k}{_sfx(p)} INTEG i(vs{k}{_sfx(p)}) "
+                                f"FROM={a:.6e} TO={b:.6e}")
+                    names.append(f"e{edge}{k}{_sfx(p)}")
     lines.append(f".tran 1p {COMB_T_END:.6e} 0 {TMAX:.3e}")
     r = _run(lines + meas, names, f"{subckt} {corner} comb")
-    out_t = {d: {"delay": [], "transition": [], "energy": []} for d in ("rise", "fall")}
+    keys = ("delay", "transition", "energy")
+    out_t = {d: dict({key: [] for key in keys}, energy_pg={p: [] for p in sup})
+             for d in ("rise", "fall")}
     for i, s in enumerate(slews):
-        rows = {d: {"delay": [], "transition": [], "energy": []} for d in ("rise", "fall")}
+        rows = {d: dict({key: [] for key in keys}, energy_pg={p: [] for p in sup})
+                for d in ("rise", "fall")}
         for j, c in enumerate(loads):
             k = f"{i}_{j}"
             for edge, t0 in (("r", COMB_T_RISE), ("f", COMB_T_FALL)):
                 odir = ("fall" if edge == "r" else "rise") if inverting else \
                        ("rise" if edge == "r" else "fall")
-                e = -vdd * r[f"e{edge}{k}"]
-                if odir == "rise":
-                    e -= c * vdd * vdd
+                for p, v in sup.items():
+                    e = -v * r[f"e{edge}{k}{_sfx(p)}"]
+                    if odir == "rise" and p == out_supply:
+                        e -= c * vout * vout
+                    rows[odir]["energy_pg"][p].append(e)
                 rows[odir]["delay"].append(r[f"t50{edge}{k}"] - t0)
                 rows[odir]["transition"].append(r[f"tb{edge}{k}"] - r[f"ta{edge}{k}"])
-                rows[odir]["energy"].append(e)
+                rows[odir]["energy"].append(sum(rows[odir]["energy_pg"][p][-1] for p in sup))
         for d in rows:
-            for key in rows[d]:
+            for key in keys:
                 out_t[d][key].append(rows[d][key])
+            for p in sup:
+                out_t[d]["energy_pg"][p].append(rows[d]["energy_pg"][p])
     n = len(loads)
-    cap_r = [-r[f"qin{i}r"] / vdd / n for i in range(len(slews))]
-    cap_f = [r[f"qin{i}f"] / vdd / n for i in range(len(slews))]
+    cap_r = [-r[f"qin{i}r"] / vin / n for i in range(len(slews))]
+    cap_f = [r[f"qin{i}f"] / vin / n for i in range(len(slews))]
     out_t["cap_rise"] = sum(cap_r) / len(cap_r)
     out_t["cap_fall"] = sum(cap_f) / len(cap_f)
     return out_t
 
 
 def comb_arc(spice: Path, subckt: str, inp: str, out: str, inverting: bool, corner: str,
-             slew: float, load: float, out_dir: str) -> Dict[str, float]:
+             slew: float, load: float, out_dir: str, *,
+             supplies: Optional[Dict[str, float]] = None,
+             ties: Optional[Dict[str, float]] = None, vin: Optional[float] = None,
+             vout: Optional[float] = None) -> Dict[str, float]:
     """One arc at one (slew, load): a single input edge that makes the output
     go `out_dir` ('rise'|'fall').  Independent of comb_tables' deck (used by
-    the tests to check the tables).  Returns delay and transition [s]."""
-    vdd = vdd_of(corner)
+    the tests to check the tables).  supplies/ties/vin/vout as in
+    comb_tables.  Returns delay and transition [s]."""
+    sup = _rails(corner, supplies)
+    vin = vdd_of(corner) if vin is None else vin
+    vout = vdd_of(corner) if vout is None else vout
     in_edge_up = (out_dir == "rise") != inverting
     t0 = 2e-9
     lines = _header(spice, subckt, corner, "arc")
-    lines += [f"VDD vdd 0 {vdd}",
-              "VIN in 0 " + pwl(0 if in_edge_up else 1, [(t0, 1 if in_edge_up else 0)], slew, vdd),
-              x_card(spice, subckt, {inp: "in", out: "o", "VDD": "vdd", "VSS": "0"}, "X0"),
+    nets = dict(_tie_nets(lines, ties), **{inp: "in", out: "o", "VSS": "0"})
+    for p, v in sup.items():
+        lines.append(f"V{p} {p.lower()} 0 {v}")
+        nets[p] = p.lower()
+    lines += ["VIN in 0 " + pwl(0 if in_edge_up else 1, [(t0, 1 if in_edge_up else 0)], slew, vin),
+              x_card(spice, subckt, nets, "X0"),
               f"CL o 0 {load:.6e}", f".tran 1p 6e-9 0 {TMAX:.3e}"]
     od = out_dir.upper()
     lo, hi = (SLEW_LO, SLEW_HI) if out_dir == "rise" else (SLEW_HI, SLEW_LO)
-    meas = [f".meas tran t50 WHEN v(o)={_pct(vdd, 0.5)} {od}=1",
-            f".meas tran ta WHEN v(o)={_pct(vdd, lo)} {od}=1",
-            f".meas tran tb WHEN v(o)={_pct(vdd, hi)} {od}=1"]
+    meas = [f".meas tran t50 WHEN v(o)={_pct(vout, 0.5)} {od}=1",
+            f".meas tran ta WHEN v(o)={_pct(vout, lo)} {od}=1",
+            f".meas tran tb WHEN v(o)={_pct(vout, hi)} {od}=1"]
     r = _run(lines + meas, ["t50", "ta", "tb"], f"{subckt} arc")
     return {"delay": r["t50"] - t0, "transition": r["tb"] - r["ta"]}
 
@@ -221,30 +275,52 @@ def comb_arc(spice: Path, subckt: str, inp: str, out: str, inverting: bool, corn
 # leakage (static DC)
 # --------------------------------------------------------------------------
 def dc_leakage(spice: Path, subckt: str, corner: str, inputs: Sequence[str] = (),
-               ties: Optional[Dict[str, str]] = None) -> Dict[Tuple[int, ...], float]:
+               ties: Optional[Dict[str, str]] = None, *,
+               supplies: Optional[Dict[str, float]] = None,
+               levels: Optional[Dict[str, float]] = None,
+               by_supply: bool = False) -> Dict[Tuple[int, ...], float]:
     """Static supply power VDD*I [W] for every input combination (DC
     operating points by a .dc sweep of the supply; inputs tied through
     0 V/VDD sources).  Ports not in `inputs` / VDD / VSS are left on their
-    own node (outputs)."""
-    vdd = vdd_of(corner)
+    own node (outputs).
+
+    Multi-supply cells: `supplies` port -> volts (default VDD; the first one
+    is swept), `levels` input -> its high level in volts (default: the swept
+    supply's node), by_supply: return {combo: {port: W}} instead of the sum."""
+    sup = _rails(corner, supplies)
+    first = next(iter(sup))
     ports = subckt_ports(spice, subckt)
     combos = [tuple((k >> b) & 1 for b in range(len(inputs))) for k in range(2 ** len(inputs))]
     lines = _header(spice, subckt, corner, "leakage")
     meas, names = [], []
-    lines.append(f"VSUP vsup 0 {vdd}")
+    for p, v in sup.items():
+        lines.append(f"VSUP{_sfx(p)} vsup{_sfx(p)} 0 {v}")
+    hi_net = {}
+    for pin in inputs:
+        if levels and pin in levels:
+            hi_net[pin] = f"hi_{pin.lower()}"
+            lines.append(f"VHI{pin.lower()} hi_{pin.lower()} 0 {levels[pin]:.6g}")
+        else:
+            hi_net[pin] = f"vsup{_sfx(first)}"
     for ci, combo in enumerate(combos):
         nets = {p: f"n{ci}_{p.lower()}" for p in ports}
-        nets.update({"VDD": f"vs{ci}", "VSS": "0"})
-        lines.append(f"VS{ci} vs{ci} vsup 0")
+        nets["VSS"] = "0"
+        for p in sup:
+            nets[p] = f"vs{ci}{_sfx(p)}"
+            lines.append(f"VS{ci}{_sfx(p)} vs{ci}{_sfx(p)} vsup{_sfx(p)} 0")
         for pin, lvl in zip(inputs, combo):
-            nets[pin] = "vsup" if lvl else "0"
+            nets[pin] = hi_net[pin] if lvl else "0"
         lines.append(x_card(spice, subckt, nets, f"X{ci}"))
-        meas.append(f".meas dc il{ci} FIND i(vs{ci}) AT={vdd:.6g}")
-        names.append(f"il{ci}")
+        for p in sup:
+            meas.append(f".meas dc il{ci}{_sfx(p)} FIND i(vs{ci}{_sfx(p)}) AT={sup[first]:.6g}")
+            names.append(f"il{ci}{_sfx(p)}")
     # a three-point sweep around VDD (ngspice rejects FIND AT on a one-point sweep)
-    lines.append(f".dc VSUP {vdd - 0.01:.6g} {vdd + 0.01:.6g} 0.01")
+    v0 = sup[first]
+    lines.append(f".dc VSUP{_sfx(first)} {v0 - 0.01:.6g} {v0 + 0.01:.6g} 0.01")
     r = _run(lines + meas, names, f"{subckt} {corner} leakage")
-    return {combo: -r[f"il{ci}"] * vdd for ci, combo in enumerate(combos)}
+    per = {combo: {p: -r[f"il{ci}{_sfx(p)}"] * v for p, v in sup.items()}
+           for ci, combo in enumerate(combos)}
+    return per if by_supply else {c: sum(d.values()) for c, d in per.items()}
 
 
 # --------------------------------------------------------------------------
