@@ -66,6 +66,12 @@ block: build
 .PHONY: lib
 lib: build
 	$(PY) -m palet.liberty --corner all --out-dir views -j $(NPROC)
+	$(PY) -m palet.hvliberty --corner all --out-dir views -j $(NPROC)
+
+# Liberty views of the double-height 3.3 V cells (palet.hvliberty): views/palet_hv_{typ,slow,fast}_*.lib
+.PHONY: hvlib
+hvlib: build
+	$(PY) -m palet.hvliberty --corner all --out-dir views -j $(NPROC)
 
 # Capture bank (palet/tiler.py, docs/bank.md): 16 words x 8 bits of dual-edge flops with a
 # column of up-shifters.  `bank-gds` tiles it (build/bank/), `bank-png` draws the picture,

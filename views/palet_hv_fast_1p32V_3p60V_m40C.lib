@@ -1,0 +1,1079 @@
+/*
+ palet_hv_fast_1p32V_3p60V_m40C: PALET double-height 3.3 V cells for IHP SG13G2, characterised with
+ ngspice by palet.hvliberty (models mos_ff, VDD 1.32 V, VDDH 3.60 V, -40 C).
+ Inputs: ideal ramps to their own domain's level, 20-80 % transition = index_1;
+ outputs: ideal load = index_2.  Delays 50 % -> 50 % of each pin's own swing,
+ transitions 20 % -> 80 %.  Side inputs held at their non-controlling value.
+ Internal energy and leakage per supply (related_pg_pin); rising outputs exclude
+ the load's C*V^2 from the output rail.  Leakage: DC operating points.
+ Numbers: 4 significant digits.  Regenerated files are compared with
+ palet.liberty.compare_liberty: 1% relative or 1e-05 absolute.
+ Netlists used:
+   palet_dhfill_1: extracted (palet.extract, Magic RC)
+   palet_dhfill_4: extracted (palet.extract, Magic RC)
+   palet_dhtap: extracted (palet.extract, Magic RC)
+   palet_isohi_1: extracted (palet.extract, Magic RC)
+   palet_isolo_1: extracted (palet.extract, Magic RC)
+   palet_lsup_1: extracted (palet.extract, Magic RC)
+   palet_lsup_4: extracted (palet.extract, Magic RC)
+   palet_lsupen_1: extracted (palet.extract, Magic RC)
+   palet_vddhtie: extracted (palet.extract, Magic RC)
+ Not in this file (no layout source yet): palet_lsdn_1.
+*/
+library (palet_hv_fast_1p32V_3p60V_m40C) {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  capacitive_load_unit (1, pf);
+  nom_process : 1;
+  nom_voltage : 1.32;
+  nom_temperature : -40;
+  default_max_transition : 0.5;
+  voltage_map (VDD, 1.32);
+  voltage_map (VDDH, 3.6);
+  voltage_map (VSS, 0);
+  operating_conditions (palet_hv_fast_1p32V_3p60V_m40C) {
+    process : 1;
+    temperature : -40;
+    voltage : 1.32;
+  }
+  default_operating_conditions : palet_hv_fast_1p32V_3p60V_m40C;
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.5");
+    index_2 ("0.001, 0.01, 0.05");
+  }
+  power_lut_template (energy_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.5");
+    index_2 ("0.001, 0.01, 0.05");
+  }
+  power_lut_template (energy_slew_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.1, 0.5");
+  }
+  cell (palet_dhfill_1) {
+    /* netlist: extracted */
+    area : 3.629;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+      std_cell_main_rail : true; /* the middle rail of the double-height row */
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+  }
+  cell (palet_dhfill_4) {
+    /* netlist: extracted */
+    area : 14.52;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+      std_cell_main_rail : true; /* the middle rail of the double-height row */
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+  }
+  cell (palet_dhtap) {
+    /* netlist: extracted */
+    area : 7.258;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+      std_cell_main_rail : true; /* the middle rail of the double-height row */
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+  }
+  cell (palet_isohi_1) {
+    /* netlist: extracted */
+    area : 83.46;
+    is_isolation_cell : true;
+    cell_leakage_power : 12.19;
+    leakage_power () {
+      when : "!A&!EN";
+      value : 1.071;
+      related_pg_pin : "VDDH";
+    }
+    leakage_power () {
+      when : "!A&EN";
+      value : 15.92;
+      related_pg_pin : "VDDH";
+    }
+    leakage_power () {
+      when : "A&!EN";
+      value : 12.73;
+      related_pg_pin : "VDDH";
+    }
+    leakage_power () {
+      when : "A&EN";
+      value : 19.06;
+      related_pg_pin : "VDDH";
+    }
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+      std_cell_main_rail : true; /* the middle rail of the double-height row */
+    }
+    pg_pin (VDDH) {
+      voltage_name : "VDDH";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDDH";
+      related_ground_pin : "VSS";
+      isolation_cell_data_pin : true;
+      capacitance : 0.007903;
+      rise_capacitance : 0.007906;
+      fall_capacitance : 0.0079;
+      max_transition : 0.5;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : "VDDH";
+      related_ground_pin : "VSS";
+      isolation_cell_enable_pin : true;
+      capacitance : 0.004841;
+      rise_capacitance : 0.004836;
+      fall_capacitance : 0.004846;
+      max_transition : 0.5;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : "VDDH";
+      related_ground_pin : "VSS";
+      function : "A|!EN";
+      power_down_function : "!VDDH + VSS";
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "A";
+        /* EN=1 */
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.07504, 0.1121, 0.2616", \
+            "0.09154, 0.1279, 0.2771", \
+            "0.1095, 0.1492, 0.2981" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02431, 0.06777, 0.2753", \
+            "0.02522, 0.06811, 0.2753", \
+            "0.03498, 0.07541, 0.2775" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.09434, 0.1351, 0.2738", \
+            "0.1186, 0.1587, 0.2972", \
+            "0.2248, 0.2668, 0.4072" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02713, 0.06482, 0.2311", \
+            "0.02737, 0.06507, 0.2312", \
+            "0.03617, 0.07281, 0.2356" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "EN";
+        /* A=0 */
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.1693, 0.2061, 0.3555", \
+            "0.196, 0.2328, 0.3821", \
+            "0.3086, 0.3452, 0.4942" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02699, 0.06935, 0.2758", \
+            "0.02692, 0.0694, 0.2758", \
+            "0.02755, 0.06974, 0.2758" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.1688, 0.2094, 0.348", \
+            "0.1857, 0.2262, 0.3649", \
+            "0.2223, 0.263, 0.4016" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02755, 0.06513, 0.2312", \
+            "0.02753, 0.06518, 0.2312", \
+            "0.02866, 0.06613, 0.2314" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDDH";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.03785, 0.0404, 0.04348", \
+            "0.04444, 0.04503, 0.04778", \
+            "0.1257, 0.1205, 0.1175" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.1458, 0.1454, 0.1462", \
+            "0.1526, 0.151, 0.1515", \
+            "0.236, 0.2297, 0.2253" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : "VDDH";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.1948, 0.1941, 0.1957", \
+            "0.198, 0.1973, 0.199", \
+            "0.2575, 0.2559, 0.2568" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.1653, 0.1643, 0.1649", \
+            "0.169, 0.168, 0.1686", \
+            "0.2268, 0.2248, 0.2247" \
+          );
+        }
+      }
+    }
+  }
+  cell (palet_isolo_1) {
+    /* netlist: extracted */
+    area : 68.95;
+    is_isolation_cell : true;
+    cell_leakage_power : 10.34;
+    leakage_power () {
+      when : "!A&!EN";
+      value : 9.527;
+      related_pg_pin : "VDDH";
+    }
+    leakage_power () {
+      when : "!A&EN";
+      value : 9.552;
+      related_pg_pin : "VDDH";
+    }
+    leakage_power () {
+      when : "A&!EN";
+      value : 9.544;
+      related_pg_pin : "VDDH";
+    }
+    leakage_power () {
+      when : "A&EN";
+      value : 12.73;
+      related_pg_pin : "VDDH";
+    }
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+      std_cell_main_rail : true; /* the middle rail of the double-height row */
+    }
+    pg_pin (VDDH) {
+      voltage_name : "VDDH";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDDH";
+      related_ground_pin : "VSS";
+      isolation_cell_data_pin : true;
+      capacitance : 0.006313;
+      rise_capacitance : 0.006308;
+      fall_capacitance : 0.006318;
+      max_transition : 0.5;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : "VDDH";
+      related_ground_pin : "VSS";
+      isolation_cell_enable_pin : true;
+      capacitance : 0.006198;
+      rise_capacitance : 0.006202;
+      fall_capacitance : 0.006194;
+      max_transition : 0.5;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : "VDDH";
+      related_ground_pin : "VSS";
+      function : "A&EN";
+      power_down_function : "!VDDH + VSS";
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "A";
+        /* EN=1 */
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.07282, 0.112, 0.2622", \
+            "0.08562, 0.1245, 0.2744", \
+            "0.08574, 0.1265, 0.2777" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02613, 0.07008, 0.2764", \
+            "0.02762, 0.07092, 0.2764", \
+            "0.03583, 0.07783, 0.2806" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.09221, 0.1303, 0.2657", \
+            "0.1192, 0.1567, 0.292", \
+            "0.243, 0.2838, 0.4194" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02515, 0.06055, 0.2287", \
+            "0.02535, 0.06088, 0.2288", \
+            "0.03552, 0.06983, 0.2308" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "EN";
+        /* A=1 */
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.07951, 0.1186, 0.2688", \
+            "0.08481, 0.1237, 0.2737", \
+            "0.06854, 0.1109, 0.2624" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02608, 0.07013, 0.2764", \
+            "0.02728, 0.07078, 0.2764", \
+            "0.03698, 0.0794, 0.2798" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.1073, 0.1469, 0.2823", \
+            "0.1351, 0.1744, 0.3098", \
+            "0.2748, 0.3172, 0.4524" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02887, 0.06355, 0.2291", \
+            "0.02912, 0.06366, 0.2291", \
+            "0.03789, 0.07196, 0.2308" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDDH";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.04892, 0.05072, 0.05349", \
+            "0.05656, 0.0563, 0.05838", \
+            "0.1304, 0.1248, 0.121" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.1215, 0.1217, 0.123", \
+            "0.1253, 0.1244, 0.1256", \
+            "0.1987, 0.1925, 0.1884" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : "VDDH";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.04915, 0.05101, 0.05365", \
+            "0.05399, 0.05404, 0.05623", \
+            "0.1293, 0.1234, 0.1194" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.1507, 0.1488, 0.1488", \
+            "0.1551, 0.1527, 0.1525", \
+            "0.2319, 0.2248, 0.2192" \
+          );
+        }
+      }
+    }
+  }
+  cell (palet_lsup_1) {
+    /* netlist: extracted */
+    area : 94.35;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    cell_leakage_power : 42.7;
+    leakage_power () {
+      when : "!A";
+      value : 46.73;
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      when : "!A";
+      value : 12.79;
+      related_pg_pin : "VDDH";
+    }
+    leakage_power () {
+      when : "A";
+      value : 22.48;
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      when : "A";
+      value : 3.401;
+      related_pg_pin : "VDDH";
+    }
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+      std_cell_main_rail : true; /* the middle rail of the double-height row */
+    }
+    pg_pin (VDDH) {
+      voltage_name : "VDDH";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      level_shifter_data_pin : true;
+      input_voltage_range (1.08, 1.32);
+      capacitance : 0.01345;
+      rise_capacitance : 0.01344;
+      fall_capacitance : 0.01346;
+      max_transition : 0.5;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : "VDDH";
+      related_ground_pin : "VSS";
+      function : "A";
+      power_down_function : "!VDDH + VSS";
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.14, 0.1819, 0.3294", \
+            "0.1804, 0.2222, 0.3696", \
+            "0.4105, 0.4508, 0.5946" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.04217, 0.08039, 0.2777", \
+            "0.04199, 0.08028, 0.2777", \
+            "0.04415, 0.08071, 0.2776" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.3091, 0.3561, 0.5017", \
+            "0.3341, 0.381, 0.5265", \
+            "0.4257, 0.4726, 0.618" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.04551, 0.08417, 0.2411", \
+            "0.04551, 0.08414, 0.2411", \
+            "0.04573, 0.08442, 0.2412" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "-0.001681, -0.001681, -0.00168", \
+            "-0.001803, -0.001803, -0.001803", \
+            "-0.0002875, -0.0002894, -0.0002895" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02301, 0.02301, 0.02301", \
+            "0.0232, 0.0232, 0.0232", \
+            "0.02527, 0.02527, 0.02527" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDDH";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.2433, 0.2368, 0.2335", \
+            "0.2482, 0.2416, 0.2382", \
+            "0.3255, 0.3172, 0.3079" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.2709, 0.2629, 0.2573", \
+            "0.2615, 0.2533, 0.2476", \
+            "0.2688, 0.2605, 0.2544" \
+          );
+        }
+      }
+    }
+  }
+  cell (palet_lsup_4) {
+    /* netlist: extracted */
+    area : 119.8;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    cell_leakage_power : 61.77;
+    leakage_power () {
+      when : "!A";
+      value : 46.75;
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      when : "!A";
+      value : 41.38;
+      related_pg_pin : "VDDH";
+    }
+    leakage_power () {
+      when : "A";
+      value : 22.5;
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      when : "A";
+      value : 12.91;
+      related_pg_pin : "VDDH";
+    }
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+      std_cell_main_rail : true; /* the middle rail of the double-height row */
+    }
+    pg_pin (VDDH) {
+      voltage_name : "VDDH";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      level_shifter_data_pin : true;
+      input_voltage_range (1.08, 1.32);
+      capacitance : 0.01345;
+      rise_capacitance : 0.01343;
+      fall_capacitance : 0.01346;
+      max_transition : 0.5;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : "VDDH";
+      related_ground_pin : "VSS";
+      function : "A";
+      power_down_function : "!VDDH + VSS";
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.3638, 0.3788, 0.4248", \
+            "0.4058, 0.4207, 0.4668", \
+            "0.6222, 0.6372, 0.6832" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.03283, 0.04428, 0.09151", \
+            "0.03275, 0.04439, 0.0915", \
+            "0.03283, 0.04428, 0.09153" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.3109, 0.3262, 0.3733", \
+            "0.3397, 0.3551, 0.4022", \
+            "0.4305, 0.4458, 0.4929" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.03202, 0.04413, 0.08527", \
+            "0.03189, 0.04416, 0.08523", \
+            "0.0319, 0.04408, 0.08517" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "-0.00189, -0.001891, -0.001889", \
+            "-0.002012, -0.002013, -0.002015", \
+            "-0.0005003, -0.0005003, -0.0005003" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02325, 0.02325, 0.02325", \
+            "0.02343, 0.02343, 0.02343", \
+            "0.0255, 0.0255, 0.0255" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDDH";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.5497, 0.5273, 0.4999", \
+            "0.5574, 0.5348, 0.5078", \
+            "0.6284, 0.6059, 0.5787" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.5485, 0.5304, 0.5018", \
+            "0.5391, 0.5211, 0.4927", \
+            "0.5414, 0.5233, 0.495" \
+          );
+        }
+      }
+    }
+  }
+  cell (palet_lsupen_1) {
+    /* netlist: extracted */
+    area : 97.98;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    cell_leakage_power : 139;
+    leakage_power () {
+      when : "!A&!EN";
+      value : 166.9;
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      when : "!A&!EN";
+      value : 12.79;
+      related_pg_pin : "VDDH";
+    }
+    leakage_power () {
+      when : "!A&EN";
+      value : 127.7;
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      when : "!A&EN";
+      value : 12.79;
+      related_pg_pin : "VDDH";
+    }
+    leakage_power () {
+      when : "A&!EN";
+      value : 126.2;
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      when : "A&!EN";
+      value : 12.79;
+      related_pg_pin : "VDDH";
+    }
+    leakage_power () {
+      when : "A&EN";
+      value : 93.36;
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      when : "A&EN";
+      value : 3.427;
+      related_pg_pin : "VDDH";
+    }
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+      std_cell_main_rail : true; /* the middle rail of the double-height row */
+    }
+    pg_pin (VDDH) {
+      voltage_name : "VDDH";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      level_shifter_data_pin : true;
+      input_voltage_range (1.08, 1.32);
+      capacitance : 0.003801;
+      rise_capacitance : 0.003801;
+      fall_capacitance : 0.003801;
+      max_transition : 0.5;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      level_shifter_enable_pin : true;
+      input_voltage_range (1.08, 1.32);
+      capacitance : 0.003811;
+      rise_capacitance : 0.003837;
+      fall_capacitance : 0.003785;
+      max_transition : 0.5;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : "VDDH";
+      related_ground_pin : "VSS";
+      function : "A&EN";
+      power_down_function : "!VDDH + VSS";
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "A";
+        /* EN=1 */
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.2718, 0.3149, 0.4621", \
+            "0.3013, 0.3444, 0.4916", \
+            "0.4018, 0.4447, 0.5919" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.04509, 0.08318, 0.278", \
+            "0.045, 0.0831, 0.278", \
+            "0.04454, 0.08276, 0.278" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.3226, 0.3696, 0.5154", \
+            "0.355, 0.402, 0.5478", \
+            "0.4696, 0.5166, 0.6624" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.04598, 0.08492, 0.2417", \
+            "0.04609, 0.08485, 0.2417", \
+            "0.04598, 0.08492, 0.2417" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "EN";
+        /* A=1 */
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.2751, 0.3183, 0.4655", \
+            "0.301, 0.3442, 0.4914", \
+            "0.3893, 0.4323, 0.5795" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.04492, 0.08315, 0.278", \
+            "0.045, 0.0831, 0.278", \
+            "0.04454, 0.08271, 0.278" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.3274, 0.3745, 0.5203", \
+            "0.3603, 0.4073, 0.5531", \
+            "0.4797, 0.5267, 0.6725" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.04598, 0.08492, 0.2417", \
+            "0.04607, 0.08488, 0.2417", \
+            "0.04597, 0.08492, 0.2417" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02047, 0.02047, 0.02047", \
+            "0.02035, 0.02035, 0.02035", \
+            "0.02215, 0.02215, 0.02215" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02789, 0.02789, 0.02789", \
+            "0.02778, 0.02778, 0.02778", \
+            "0.03005, 0.03005, 0.03005" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDDH";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.2622, 0.2546, 0.2495", \
+            "0.2615, 0.254, 0.2489", \
+            "0.2576, 0.2502, 0.2453" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.2664, 0.2581, 0.2521", \
+            "0.2664, 0.2582, 0.2521", \
+            "0.2794, 0.2712, 0.2651" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : "VDD";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02052, 0.02052, 0.02052", \
+            "0.02037, 0.02037, 0.02037", \
+            "0.02156, 0.02155, 0.02155" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02954, 0.02954, 0.02954", \
+            "0.02956, 0.02956, 0.02956", \
+            "0.03188, 0.03188, 0.03188" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : "VDDH";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.2622, 0.2546, 0.2495", \
+            "0.2617, 0.2541, 0.2491", \
+            "0.2583, 0.2508, 0.2459" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.2667, 0.2585, 0.2525", \
+            "0.2667, 0.2585, 0.2525", \
+            "0.2787, 0.2705, 0.2644" \
+          );
+        }
+      }
+    }
+  }
+  cell (palet_vddhtie) {
+    /* netlist: extracted */
+    area : 43.55;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+      std_cell_main_rail : true; /* the middle rail of the double-height row */
+    }
+    pg_pin (VDDH) {
+      voltage_name : "VDDH";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+  }
+}
