@@ -279,11 +279,12 @@ def generate(corners: Sequence[str], out_dir: Union[str, Path] = L.VIEWS,
              cells: Optional[Sequence[str]] = None, jobs: Optional[int] = None,
              use_extracted: bool = True, log=sys.stderr) -> Tuple[List[Path], float]:
     """Characterise and write one file per corner; returns (paths, wall seconds).
-    Every file is written only after all simulations of all corners passed."""
+    jobs: parallel ngspice runs (default $PALET_JOBS, else nproc).  Every file is written only after all simulations of all corners passed."""
     unknown = [c for c in (cells or []) if c not in HV_SPECS]
     if unknown:
         raise ValueError(f"not 3.3 V cells: {unknown}")
     cells = hv_cells(cells)
+    jobs = jobs or int(os.environ.get("PALET_JOBS", "0")) or None   # default nproc
     res, nets, wall = L.characterize(cells, corners, jobs, use_extracted, log, job_fn=_jobs)
     texts = {corner: library_text(corner, cells, res, nets) for corner in corners}
     out = []
