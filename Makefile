@@ -92,3 +92,12 @@ bank-sim: bank-gds
 
 bank: bank-gds bank-png
 	$(PY) -m pytest -q -rf tests/pending/bank_checks.py
+
+# Measured report of the 3.3 V cells after extraction (palet/shifters_report.py, palet/hvbench.py):
+# reports/shifters.md; `make check-reports` regenerates it into a temporary file and compares.
+.PHONY: reports check-reports
+reports: build
+	$(PY) -m palet.shifters_report --out reports/shifters.md -j $(NPROC)
+
+check-reports: build
+	$(PY) -m palet.shifters_report --out reports/shifters.md -j $(NPROC) --check

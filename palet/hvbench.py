@@ -194,7 +194,7 @@ def _pmap(fn, jobs, workers=None):
 # up-shifters (palet_lsup_*, palet_lsupen_1)
 # --------------------------------------------------------------------------
 def up_shifter(spice_file, cell, corner="tt", vdd=1.2, vddh=3.3, load=10e-15,
-               half=20e-9, tr=100e-12, en_node=None, keep=None) -> dict:
+               half=20e-9, tr=100e-12, en_node=None, keep=None, tstep=None) -> dict:
     """A: 0 -> VDD at t0, VDD -> 0 at t0+half, ends at t0+2*half.
 
     Returns tplh/tphl (A 50 % VDD -> X 50 % VDDH), vx_lo/vx_hi/vx_lo2 (mean
@@ -215,7 +215,7 @@ VVDDH vddh 0 {vddh}
 VA a 0 PULSE(0 {vdd} {t0} {tr} {tr} {half - tr} {4 * half})
 {dut_card("DUT", spice_file, cell, conn)}
 CL x 0 {load}
-.tran {min(5e-12 * half / 20e-9, 20e-12)} {tend}
+.tran {tstep or min(5e-12 * half / 20e-9, 20e-12)} {tend}
 .meas tran tplh TRIG v(a) VAL={vdd / 2} RISE=1 TARG v(x) VAL={vddh / 2} RISE=1
 .meas tran tphl TRIG v(a) VAL={vdd / 2} FALL=1 TARG v(x) VAL={vddh / 2} FALL=1
 .meas tran vx_lo AVG v(x) FROM={t0 - 1e-9} TO={t0 - 1e-10}
@@ -248,11 +248,12 @@ CL x 0 {load}
 
 
 def min_vdd_up(spice_file, cell, corner="ss", vddh=3.6, lo=0.3, hi=1.2,
-               step=0.01, half=100e-9) -> float | None:
+               step=0.01, half=100e-9, tstep=None) -> float | None:
     """Lowest VDD (bisection to `step`) at which X still switches rail to rail
-    (5 %) within `half` per edge.  Assumes monotonic behaviour in VDD."""
+    (5 %) within `half` per edge.  Assumes monotonic behaviour in VDD.
+    tstep: time step of the up_shifter runs (default: its own)."""
     def ok(v):
-        return up_shifter(spice_file, cell, corner, v, vddh, half=half)["switches"]
+        return up_shifter(spice_file, cell, corner, v, vddh, half=half, tstep=tstep)["switches"]
     if not ok(hi):
         return None
     if ok(lo):
@@ -447,7 +448,8 @@ CL x 0 {load}
         ok = False
     return dict(cell=cell, corner=corner, vddh=vddh, ok=ok,
                 x=[r[f"x{i}"] for i in range(len(states))], states=states,
-                i_vddh_max=max(ih) if ih else None)
+                i_vddh_max=max(ih) if ih else None,
+                ih=[None if r[f"ih{i}"] is None else -r[f"ih{i}"] for i in range(len(states))])
 
 
 def iso_hold(spice_file, cell, up_spice, corner="tt", vddh=3.3, vdd=1.2,

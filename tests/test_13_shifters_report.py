@@ -1,0 +1,45 @@
+"""reports/shifters.md (palet.shifters_report): the committed report covers every
+3.3 V logic cell with a layout, shows no failed measurement, and equals a fresh
+regeneration within the stated tolerance (compare_reports)."""
+import time
+
+import pytest
+
+from palet import hvliberty as H
+from palet import shifters_report as R
+
+
+def _report() -> str:
+    assert R.REPORT.exists(), f"{R.REPORT} missing: run `make reports`"
+    return R.REPORT.read_text()
+
+
+def test_report_covers_cells_and_passes():
+    text = _report()
+    rows = [ln for ln in text.splitlines() if ln.startswith("| palet_")]
+    for c in H.hv_cells():
+        if H.HV_SPECS[c].kind != "phys":
+            assert any(ln.startswith(f"| {c} |") for ln in rows), f"{c} missing from the report"
+    bad = [ln for ln in rows if "FAIL" in ln or "| NO |" in ln]
+    assert not bad, "\n".join(bad)
+
+
+def test_compare_reports_catches_a_changed_number():
+    text = _report()
+    assert R.compare_reports(text, text) == []
+    lines = text.splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("| palet_lsup_1 | ss |"))
+    cells = lines[k].split("|")
+    cells[5] = " " + str(round(float(cells[5]) * 1.1, 1)) + " "     # tPLH + 10 %
+    lines[k] = "|".join(cells)
+    assert R.compare_reports(text, "\n".join(lines) + "\n"), "10 % delay change not caught"
+
+
+@pytest.mark.slow
+def test_committed_report_regenerates(tmp_path):
+    t0 = time.time()
+    out = tmp_path / "shifters.md"
+    wall = R.write(out)
+    print(f"report benches {wall:.0f} s (total {time.time() - t0:.0f} s)")
+    diffs = R.compare_reports(_report(), out.read_text())
+    assert not diffs, "\n".join(diffs[:30])
