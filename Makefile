@@ -86,3 +86,12 @@ bank-sim: bank-gds
 
 bank: bank-gds bank-png
 	$(PY) -m pytest -q -rf tests/pending/bank_checks.py
+
+# reports/det_flops.md (palet/detreport.py): the six DET flops and the kit's sg13g2_dfrbp_1,
+# Magic-RC extracted, every charz bench at tt and ss; at most J ngspice processes at once.
+J ?= 3
+.PHONY: det-report reports
+det-report: setup
+	$(PY) -m palet.detreport -j $(J)
+
+reports: det-report

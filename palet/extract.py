@@ -2,6 +2,10 @@
 
     .venv/bin/python -m palet.extract [CELL ...] [-j N]     # default: every built stick cell
 
+Kit cells (sg13g2_*, e.g. the reference flop sg13g2_dfrbp_1) go through the same
+recipe on the kit's own GDS, read in place from $PDK_ROOT at run time (never
+copied), checked against the kit's CDL.
+
 extract(cell) -> Path runs Magic (kit magicrc, `magic -dnull -noconsole`) on the
 cell's *context* GDS (palet.harness.context_gds: the cell between tap cells,
 flattened, so the substrate and NWell are tied through the taps) with the
@@ -59,8 +63,30 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 MODEL_MAP = {m: m for m in MOS_MODELS}
 
 
+KIT_STD = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+KIT_GDS = KIT_STD / "gds" / "sg13g2_stdcell.gds"
+KIT_CDL = KIT_STD / "cdl" / "sg13g2_stdcell.cdl"
+
+
 class ExtractError(RuntimeError):
     pass
+
+
+def is_kit(cell: str) -> bool:
+    """Kit standard cells (sg13g2_*) are extracted from the kit's GDS, compared
+    with the kit's CDL: the reference flop goes through the same recipe."""
+    return cell.startswith("sg13g2_")
+
+
+def kit_subckt_text(cell: str) -> str:
+    """`.SUBCKT cell ... .ENDS` of the kit CDL, read at run time."""
+    if not KIT_CDL.exists():
+        raise ExtractError(f"{cell}: kit CDL not found: {KIT_CDL}")
+    m = re.search(rf"^\.SUBCKT {re.escape(cell)}\s.*?^\.ENDS\b[^\n]*\n", KIT_CDL.read_text(),
+                  re.M | re.S | re.I)
+    if not m:
+        raise ExtractError(f"{cell}: no .SUBCKT {cell} in {KIT_CDL}")
+    return m.group(0)
 
 
 def pex_path(cell: str) -> Path:
@@ -97,9 +123,9 @@ def _params(tokens: list[str]) -> dict:
     return {k.lower(): v for k, v in (t.split("=", 1) for t in tokens if "=" in t)}
 
 
-def schematic(cell: str) -> tuple[list[str], list[dict]]:
-    """Ports (in order) and MOS devices of build/net/<cell>.cdl."""
-    cdl = BUILD / "net" / f"{cell}.cdl"
+def schematic(cell: str, cdl: Path | None = None) -> tuple[list[str], list[dict]]:
+    """Ports (in order) and MOS devices of `.SUBCKT cell` in `cdl` (default build/net/<cell>.cdl)."""
+    cdl = cdl or BUILD / "net" / f"{cell}.cdl"
     if not cdl.exists():
         raise ExtractError(f"{cell}: no schematic netlist {cdl} (build the cell first)")
     ports, devs, inside = None, [], False
@@ -144,18 +170,42 @@ quit -noprompt
 """
 
 
-def _run_magic(cell: str, run: Path) -> tuple[Path, str]:
-    from . import harness
-    gds, top = harness.context_gds(cell)
-    cdl = harness.context_cdl(cell, top)
-    gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
+def _inputs(cell: str, run: Path, layout=None) -> tuple[Path, str, Path]:
+    """(GDS for Magic, top cell, CDL for readspice) in a fresh run directory.
+    layout = (gds, top): extract that layout (e.g. a damaged copy) instead of the
+    cell's own context; the CDL is then the cell's schematic renamed to `top`."""
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
+    if layout is None and is_kit(cell):
+        # the kit's own GDS, read in place at run time (never copied); its cells
+        # carry their own substrate and well ties, so no context is needed
+        if not KIT_GDS.exists():
+            raise ExtractError(f"{cell}: kit GDS not found: {KIT_GDS}")
+        cdl = run / f"{cell}.cdl"
+        cdl.write_text(kit_subckt_text(cell))
+        return KIT_GDS, cell, cdl
+    from . import harness
+    if layout is None:
+        gds, top = harness.context_gds(cell)
+        cdl = harness.context_cdl(cell, top)
+    else:
+        gds, top = layout
+        cdl = run / f"{top}.src.cdl"
+        cdl.write_text((BUILD / "net" / f"{cell}.cdl").read_text()
+                       .replace(f".SUBCKT {cell} ", f".SUBCKT {top} ")
+                       .replace(f".ENDS {cell}", f".ENDS {top}"))
+    gds = Path(gds).resolve()
     shutil.copy(gds, run / gds.name)
-    shutil.copy(cdl, run / cdl.name)
+    if Path(cdl).resolve() != (run / Path(cdl).name).resolve():
+        shutil.copy(cdl, run / Path(cdl).name)
+    return run / gds.name, top, run / Path(cdl).name
+
+
+def _run_magic(cell: str, run: Path, layout=None) -> tuple[Path, str]:
+    gds, top, cdl = _inputs(cell, run, layout)
     script = run / "extract.tcl"
-    script.write_text(_tcl(run / gds.name, top, run / cdl.name))
+    script.write_text(_tcl(gds, top, cdl))
     if not MAGICRC.exists():
         raise ExtractError(f"{cell}: kit magicrc not found: {MAGICRC}")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
@@ -258,7 +308,9 @@ def _rewrite(cell: str, magic_spice: Path, top: str, ports: list[str],
                            f"{ {k: sw.get(k, 0) for k in bad} }, extracted { {k: ew.get(k, 0) for k in bad} }")
     header = [
         f"* {cell} -- RC netlist extracted by palet.extract (Magic, kit magicrc) from",
-        f"* {cell} between palet_tap cells (context {top}); ports as in build/net/{cell}.cdl.",
+        (f"* the kit's GDS read at run time ({KIT_GDS.name}); ports as in the kit CDL."
+         if is_kit(cell) else
+         f"* {cell} between palet_tap cells (context {top}); ports as in build/net/{cell}.cdl."),
         f"* {len(edevs)} devices, {stats['R']} parasitic R, {stats['C']} parasitic C.",
         "* Devices: Magic's sg13_lv/hv_{n,p}mos X cards kept as the kit model subcircuits",
         "* (identity mapping), instances renamed XM<k>, ng=1 m=1 added.",
@@ -268,14 +320,22 @@ def _rewrite(cell: str, magic_spice: Path, top: str, ports: list[str],
     return text, {"devices": len(edevs), "R": stats["R"], "C": stats["C"]}
 
 
-def extract_info(cell: str) -> dict:
-    """Run the extraction and return {path, seconds, devices, R, C}."""
+def extract_info(cell: str, layout=None, out=None, run=None) -> dict:
+    """Run the extraction and return {path, seconds, devices, R, C}.  layout = (gds,
+    top), out and run: extract another layout of `cell` (a damaged copy) into `out`,
+    working in `run`, checked against the cell's schematic as usual."""
     t0 = time.perf_counter()
-    out = pex_path(cell).resolve()
+    out = Path(out or pex_path(cell)).resolve()
     out.unlink(missing_ok=True)   # a failed extraction must not leave an old result behind
-    ports, sdevs = schematic(cell)
-    run = (PEX / cell).resolve()
-    magic_spice, top = _run_magic(cell, run)
+    run = Path(run or PEX / cell).resolve()
+    if is_kit(cell) and layout is None:
+        run.mkdir(parents=True, exist_ok=True)
+        kcdl = run.parent / f"{cell}.kit.cdl"
+        kcdl.write_text(kit_subckt_text(cell))
+        ports, sdevs = schematic(cell, kcdl)
+    else:
+        ports, sdevs = schematic(cell)
+    magic_spice, top = _run_magic(cell, run, layout)
     text, stats = _rewrite(cell, magic_spice, top, ports, sdevs)
     tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")
     tmp.write_text(text)

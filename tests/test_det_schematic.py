@@ -6,7 +6,8 @@
   (needs iverilog; skipped otherwise);
 * each of the six schematics, at tt and ss, follows the model on both clock
   edges over the whole pattern (slow: one ngspice transient each);
-* a damaged schematic (D and CLK swapped) fails the same comparison.
+* a damaged schematic (D and CLK swapped) failing the same comparison, and the
+  other planted DET faults, are in tests/test_11_det_faults.py.
 """
 import re
 import shutil
@@ -64,21 +65,3 @@ def test_schematic_matches_model(cell, corner, tmp_path):
     assert r["n_checked"] >= 40
     assert r["ok"], f"{cell} at {corner}: {r['mismatches'][:5]}"
 
-
-@pytest.mark.slow
-def test_damaged_schematic_fails(tmp_path):
-    """Swap D and CLK inside the schematic: the comparison must fail."""
-    cell = "palet_fstspcdet_1"
-    good = cell_spice(cell, tmp_path / "good.spice")
-    text = good.read_text()
-    # swap the two port names everywhere (the SUBCKT line keeps its order)
-    swapped = re.sub(r"\b(D|CLK)\b", lambda m: "CLK" if m.group(1) == "D" else "D", text)
-    head = rf"^\.SUBCKT {cell}\b[^\n]*\n(?:\+[^\n]*\n)*"  # header + continuations
-    sub = re.search(head, swapped, re.M | re.I)
-    orig = re.search(head, text, re.M | re.I)
-    swapped = swapped.replace(sub.group(0), orig.group(0), 1)
-    assert swapped != text
-    bad = tmp_path / "bad.spice"
-    bad.write_text(swapped)
-    r = functional(Dut(bad, cell, edges="both"), "tt")
-    assert not r["ok"]

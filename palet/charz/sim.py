@@ -12,11 +12,13 @@ simulator errors (unknown model, missing subcircuit, no convergence ...).
 """
 from __future__ import annotations
 
+import contextlib
 import os
 import re
 import shutil
 import subprocess
 import tempfile
+import threading
 import warnings
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -194,6 +196,22 @@ _ERR_PATTERNS = (
 )
 
 
+_SLOTS: Optional[threading.BoundedSemaphore] = None
+
+
+def set_jobs(n: Optional[int]) -> None:
+    """Run at most n ngspice processes at once (from any number of threads);
+    None: no limit (the callers' own thread pools decide)."""
+    global _SLOTS
+    _SLOTS = threading.BoundedSemaphore(n) if n else None
+
+
+def _ngspice(work: Path, env: dict) -> subprocess.CompletedProcess:
+    with _SLOTS or contextlib.nullcontext():
+        return subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, env=env,
+                              capture_output=True, text=True, timeout=1800)
+
+
 def run_deck(deck: str, names: Iterable[str], keep: Optional[Path] = None) -> Dict[str, Optional[float]]:
     """Run a deck in batch mode; return {meas name: value, or None if failed}."""
     names = list(names)
@@ -202,8 +220,7 @@ def run_deck(deck: str, names: Iterable[str], keep: Optional[Path] = None) -> Di
         (work / ".spiceinit").write_text(spiceinit_text())
         (work / "deck.cir").write_text(deck)
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-        p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, env=env,
-                           capture_output=True, text=True, timeout=1800)
+        p = _ngspice(work, env)
         out = p.stdout + "\n" + p.stderr
         if keep:
             keep = Path(keep)
