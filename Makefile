@@ -121,9 +121,18 @@ flow-example: build
 
 # Measured report of the 3.3 V cells after extraction (palet/shifters_report.py, palet/hvbench.py):
 # reports/shifters.md; `make check-reports` regenerates it into a temporary file and compares.
-.PHONY: reports check-reports
-reports: build
+.PHONY: shifters-report check-reports
+shifters-report: build
 	$(PY) -m palet.shifters_report --out reports/shifters.md -j $(NPROC)
 
 check-reports: build
 	$(PY) -m palet.shifters_report --out reports/shifters.md -j $(NPROC) --check
+
+# reports/det_flops.md (palet/detreport.py): the six DET flops and the kit's sg13g2_dfrbp_1,
+# Magic-RC extracted, every charz bench at tt and ss; at most J ngspice processes at once.
+J ?= $(NPROC)
+.PHONY: det-report reports
+det-report: setup
+	$(PY) -m palet.detreport -j $(J)
+
+reports: det-report shifters-report
