@@ -42,14 +42,17 @@ NAME = "palet_bank"
 
 # The flop of every bit.  palet_fstspcdet_1 is the intended cell; switch here when
 # cells/palet_fstspcdet_1/palet_fstspcdet_1.stick builds (same ports D, CLK, Q).
-FLOP = "palet_tspcsdet_1"
+FLOP = "palet_fstspcdet_1"
 
 WORDS, BITS = 16, 8
-TAP, TINV, INV, BUF, LSUP = "palet_tap", "palet_tinv_1", "palet_inv_1", "palet_buf_2", "palet_lsup_1"
+# LSUP: the enable up-shifter, X = A & EN: with the bank's OE low every OUT is held at 0
+# (the output isolation of the column; palet_lsupen_1's docstring says what EN low holds).
+TAP, TINV, INV, BUF, LSUP = "palet_tap", "palet_tinv_1", "palet_inv_1", "palet_buf_2", "palet_lsupen_1"
 
 # Metal3 tracks of a row (unmirrored row frame, y = j * 0.42); j = 0 and 9 are the
 # row boundaries and are left free.
-TRACK = {"WE": 1, "WEB": 2, "D": 3, "Q": 3, "QB": 4, "RBL": 5, "CLKW": 6, "RE": 7}
+TRACK = {"WE": 1, "WEB": 2, "D": 3, "Q": 3, "QB": 4, "RBL": 5, "CLKW": 6, "RE": 7,
+         "OE": 6}    # OE: only in the shifter column (CLKW ends at the last flop)
 
 T = _template.load()
 R = T.r
@@ -73,6 +76,9 @@ class Geo:
     end3 = v / 2 + R.Vn_c1                       # Metal3 past a via centre along the wire
     m2_min_len = round(-(-R.Mn_d / m2w // 0.01) * 0.01, 3)   # min area pad length
     m2_space = R.Mn_b
+    # pad widths tried in turn: the line width, then V1.a + 2 V1.c1 (end enclosure on all sides)
+    pad_widths = (m2w, 0.29, 0.31, 0.33, 0.35, 0.37, 0.39)   # 0.29 = V1.a + 2 V1.c1 (asserted)
+    assert abs(pad_widths[1] - (v + 2 * max(R.V1_c1, R.Vn_c1))) < 1e-9
 
 
 @dataclass
@@ -179,30 +185,38 @@ def build(out_dir: Path = OUT) -> Bank:
 
     # ---- row frame stacks: pick a via1 y and a Metal2 pad span clear of obstacles
     def fit_stack(key, pin, yt):
+        """Via1 on the pin, Via2 on the track, a Metal2 pad joining them, clear of the
+        cells' Metal2 and of the pads drawn so far by Mn.b.  The pad is 0.21 wide and
+        >= Mn.d / 0.21 long, with the vias' end enclosure (V1.c1, Vn.c1) along it.  Where
+        no such pad fits (palet_fstspcdet_1's CLK pin lies in a 0.42 um Metal2 window of
+        its own), a wider, shorter pad of the same minimum area is tried, also shifted
+        sideways: while it encloses the vias by V1.c1 / Vn.c1 across, only V1.c / Vn.c
+        are needed along it."""
         cell, x0 = pos[key]
-        cands = []
-        for ax, ys in _pin_x_ys(infos, cell, pin, x0):
-            for yv in sorted(ys, key=lambda y: abs(y - yt)):
-                lo, hi = min(yv, yt) - g.end2, max(yv, yt) + g.end2
-                extra = max(0.0, g.m2_min_len - (hi - lo))
-                for a, b in ((lo - extra / 2, hi + extra / 2), (lo, hi + extra), (lo - extra, hi)):
-                    a, b = round(a, 3), round(b, 3)
-                    if a < 0.105 or b > ROW_H - 0.105:
-                        continue
-                    box = db.Region(db.Box(_u(ax - g.m2w / 2), _u(a), _u(ax + g.m2w / 2), _u(b)))
-                    bad = box.sized(_u(g.m2_space) - 1) & (obst + pads[0])
-                    if bad.is_empty():
-                        cands.append((ax, yv, a, b))
-                        break
-                if cands:
-                    break
-            if cands:
-                break
-        if not cands:
-            raise RuntimeError(f"tiler: no Via1/Via2 stack fits on {key}.{pin} for track y={yt}")
-        ax, yv, a, b = cands[0]
-        pads[0] += db.Region(db.Box(_u(ax - g.m2w / 2), _u(a), _u(ax + g.m2w / 2), _u(b)))
-        return ax, yv, a, b
+        c1 = max(R.V1_c1, R.Vn_c1)
+        for w in g.pad_widths:
+            wide = w >= g.v + 2 * c1 - 1e-9
+            end = g.v / 2 + max(R.V1_c, R.Vn_c) if wide else g.end2
+            min_len = round(-(-R.Mn_d / w // 0.005) * 0.005, 3)
+            slack = int(round((w - g.v - 2 * c1) / 0.005)) if wide else 0   # sideways shifts
+            shifts = sorted(range(-(slack // 2), slack - slack // 2 + 1), key=abs) if wide else [0]
+            for ax, ys in _pin_x_ys(infos, cell, pin, x0):
+                for yv in sorted(ys, key=lambda y: abs(y - yt)):
+                    lo, hi = min(yv, yt) - end, max(yv, yt) + end
+                    extra = max(0.0, min_len - (hi - lo))
+                    n = int(round(extra / 0.005))
+                    for k in sorted(range(n + 1), key=lambda k: abs(2 * k - n)):
+                        a, b = round(lo - k * 0.005, 3), round(hi + (n - k) * 0.005, 3)
+                        if a < 0.105 or b > ROW_H - 0.105:
+                            continue
+                        for sh in shifts:
+                            x1 = round(ax - w / 2 + sh * 0.005, 3)
+                            box = db.Region(db.Box(_u(x1), _u(a), _u(x1 + w), _u(b)))
+                            bad = box.sized(_u(g.m2_space) - 1) & (obst + pads[0])
+                            if bad.is_empty():
+                                pads[0] += box
+                                return ax, yv, a, b, x1, round(x1 + w, 3)
+        raise RuntimeError(f"tiler: no Via1/Via2 stack fits on {key}.{pin} for track y={yt}")
 
     # row nets: name -> (track, [(key, pin)], extend-to-left-edge)
     nets = {"WE": ([("webinv", "A")] + [(f"tw{b}", "E") for b in range(BITS)], True),
@@ -221,7 +235,9 @@ def build(out_dir: Path = OUT) -> Bank:
     wbl = [vline_x(f"tw{b}", "A") for b in range(BITS)]
     rbl = [vline_x(f"tr{b}", "Y") for b in range(BITS)]
     clk = vline_x("clkbuf", "A")
-    for ax, ys in wbl + rbl + [clk]:   # reserve the lines as obstacles for the pads
+    # OE (the shifters' EN) runs down the tap column left of the shifters
+    oe_x = round(x_s - infos[TAP]["width"] / 2, 3)
+    for ax in [a for a, _ in wbl + rbl + [clk]] + [oe_x]:   # reserve the lines as obstacles for the pads
         pads[0] += db.Region(db.Box(_u(ax - g.m2w / 2), 0, _u(ax + g.m2w / 2), _u(ROW_H)))
 
     stacks = {}
@@ -245,10 +261,10 @@ def build(out_dir: Path = OUT) -> Bank:
     for r_ in range(WORDS):
         for net, (yt, st, left) in stacks.items():
             xs = []
-            for ax, yv, a, b in st:
+            for ax, yv, a, b, px1, px2 in st:
                 via("Via1", r_, ax, yv)
                 via("Via2", r_, ax, yt)
-                rrect("Metal2", r_, ax - g.m2w / 2, a, ax + g.m2w / 2, b)
+                rrect("Metal2", r_, px1, a, px2, b)
                 xs.append(ax)
             x1 = 0.0 if left else min(xs) - g.end3
             rrect("Metal3", r_, x1, yt - g.m3w / 2, max(xs) + g.end3, yt + g.m3w / 2)
@@ -282,24 +298,40 @@ def build(out_dir: Path = OUT) -> Bank:
     rect("Metal2", ax - g.m2w / 2, 0.0, ax + g.m2w / 2, height)
     pins["CLK"] = ("Metal2", (round(ax - g.m2w / 2, 3), 0.0, round(ax + g.m2w / 2, 3), 0.6), "INPUT", "SIGNAL")
     labels.append(("Metal2", "CLK", ax, 0.1))
+    rect("Metal2", oe_x - g.m2w / 2, 0.0, oe_x + g.m2w / 2, height)
+    pins["OE"] = ("Metal2", (round(oe_x - g.m2w / 2, 3), 0.0, round(oe_x + g.m2w / 2, 3), 0.6), "INPUT", "SIGNAL")
+    labels.append(("Metal2", "OE", oe_x, 0.1))
 
-    # ---- shifters: RBL jog (row 2b, track RBL) to A; X up to Metal3 to the right edge
+    # ---- shifters: RBL jog (row 2b, track RBL) to A; OE line -> track OE -> EN;
+    # X up to Metal3 to the right edge
+    def stack(x, y1, y2):
+        """Via1 at (x, y1), Via2 at (x, y2), a Metal2 pad joining them (V1.c1 / Vn.c1 at
+        the ends, at least Mn.d in area)."""
+        for lay, yy in (("Via1", y1), ("Via2", y2)):
+            rect(lay, x - g.v / 2, yy - g.v / 2, x + g.v / 2, yy + g.v / 2)
+        lo, hi = min(y1, y2) - g.end2, max(y1, y2) + g.end2
+        extra = max(0.0, g.m2_min_len - (hi - lo)) / 2
+        rect("Metal2", x - g.m2w / 2, lo - extra, x + g.m2w / 2, hi + extra)
+
     ls = infos[LSUP]
-    ay = ls["pins"]["A"]["access"][0][1]
-    a_x = x_s + ls["pins"]["A"]["access"][0][0]
+    a_x, ay = min(ls["pins"]["A"]["access"])
+    e_x, ey = max(ls["pins"]["EN"]["access"])
+    a_x, e_x = x_s + a_x, x_s + e_x
     yt_rbl = TRACK["RBL"] * T.m1_pitch
-    assert abs(ay - yt_rbl) < 1e-6, (ay, yt_rbl)
+    yt_oe = TRACK["OE"] * T.m1_pitch
     xp = sorted(ls["pins"]["X"]["access"], key=lambda a: a[1])
     xx, xy = xp[len(xp) // 2]
     for b in range(BITS):
         y0 = 2 * b * ROW_H
         rx = rbl[b][0]
         # Via2 on the RBL line, Metal3 jog, stack on A
-        rect("Via2", rx - g.v / 2, y0 + ay - g.v / 2, rx + g.v / 2, y0 + ay + g.v / 2)
-        rect("Metal3", rx - g.end3, y0 + ay - g.m3w / 2, a_x + g.end3, y0 + ay + g.m3w / 2)
-        for lay in ("Via1", "Via2"):
-            rect(lay, a_x - g.v / 2, y0 + ay - g.v / 2, a_x + g.v / 2, y0 + ay + g.v / 2)
-        rect("Metal2", a_x - g.m2w / 2, y0 + ay - g.m2_min_len / 2, a_x + g.m2w / 2, y0 + ay + g.m2_min_len / 2)
+        rect("Via2", rx - g.v / 2, y0 + yt_rbl - g.v / 2, rx + g.v / 2, y0 + yt_rbl + g.v / 2)
+        rect("Metal3", rx - g.end3, y0 + yt_rbl - g.m3w / 2, a_x + g.end3, y0 + yt_rbl + g.m3w / 2)
+        stack(a_x, y0 + ay, y0 + yt_rbl)
+        # Via2 on the OE line, Metal3 on track OE, stack on EN
+        rect("Via2", oe_x - g.v / 2, y0 + yt_oe - g.v / 2, oe_x + g.v / 2, y0 + yt_oe + g.v / 2)
+        rect("Metal3", oe_x - g.end3, y0 + yt_oe - g.m3w / 2, e_x + g.end3, y0 + yt_oe + g.m3w / 2)
+        stack(e_x, y0 + ey, y0 + yt_oe)
         # output
         ox, oy = x_s + xx, y0 + xy
         for lay in ("Via1", "Via2"):
@@ -486,7 +518,7 @@ def _conns(bank_inst: Inst) -> dict:
         return {}
     if c == LSUP:
         b = int(bank_inst.name[2:])
-        return {"A": f"RBL[{b}]", "X": f"OUT[{b}]", "VDD": "VDD", "VDDH": "VDDH", "VSS": "VSS"}
+        return {"A": f"RBL[{b}]", "EN": "OE", "X": f"OUT[{b}]", "VDD": "VDD", "VDDH": "VDDH", "VSS": "VSS"}
     w, k = bank_inst.row, bank_inst.name.split("_", 1)[1]
     pw = {"VDD": "VDD", "VSS": "VSS"}
     if k == "webinv":
@@ -511,7 +543,7 @@ def _row_net_name(net: str, w: int) -> str:
 
 def ports() -> list[str]:
     return ([f"WBL[{b}]" for b in range(BITS)] + [f"WE[{w}]" for w in range(WORDS)]
-            + [f"RE[{w}]" for w in range(WORDS)] + ["CLK"] + [f"OUT[{b}]" for b in range(BITS)]
+            + [f"RE[{w}]" for w in range(WORDS)] + ["CLK", "OE"] + [f"OUT[{b}]" for b in range(BITS)]
             + ["VDD", "VDDH", "VSS"])
 
 
@@ -548,7 +580,7 @@ def write_structural_v(bank: Bank, path: Path):
     def vn(n):
         return re.sub(r"\[(\d+)\]", r"_\1", n)
     io = ([("input", f"WBL[{b}]") for b in range(BITS)] + [("input", f"WE[{w}]") for w in range(WORDS)]
-          + [("input", f"RE[{w}]") for w in range(WORDS)] + [("input", "CLK")]
+          + [("input", f"RE[{w}]") for w in range(WORDS)] + [("input", "CLK"), ("input", "OE")]
           + [("output", f"OUT[{b}]") for b in range(BITS)] + [("inout", "VDDH")])
     wires = sorted({n for i in bank.insts for n in _conns(i).values()} - {n for _, n in io} - {"VDD", "VSS"})
     out = [f"// {NAME}: structural netlist written by palet.tiler (python -m palet.tiler --views).",
