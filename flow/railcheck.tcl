@@ -36,10 +36,22 @@ proc palet_rail__rail_net_at {rails y xlo xhi} {
     return [join [lsort $nets] "+"]
 }
 
+proc palet_rail__covers {spans lo hi} {
+    # do the intervals {{x1 x2} ...} cover [lo, hi] without a gap?
+    set at $lo
+    foreach sp [lsort -integer -index 0 $spans] {
+        lassign $sp a b
+        if {$a > $at} { break }
+        if {$b > $at} { set at $b }
+    }
+    return [expr {$at >= $hi}]
+}
+
 proc palet_rail__cell_net_at {inst y layer_name} {
-    # net of the instance's full-width Metal1 supply pin shape containing y
+    # net of the instance's supply pin shapes on layer_name that contain y and
+    # together span the whole cell width (a LEF may split a rail into several
+    # rectangles, e.g. where a pin stub joins it)
     set bb [$inst getBBox]
-    set w [expr {[$bb xMax] - [$bb xMin]}]
     set orient [$inst getOrient]
     if {[lsearch -exact {R0 MX MY R180} $orient] < 0} { error "rail check: $orient not handled ([$inst getName])" }
     set mw [[$inst getMaster] getWidth]
@@ -51,6 +63,7 @@ proc palet_rail__cell_net_at {inst y layer_name} {
         if {$st ne "POWER" && $st ne "GROUND"} { continue }
         set net [$it getNet]
         set nn [expr {$net eq "NULL" ? "[$mt getName](unconnected)" : [$net getName]}]
+        set spans {}
         foreach mp [$mt getMPins] {
             foreach g [$mp getGeometry] {
                 if {[$g isVia]} { continue }
@@ -65,11 +78,11 @@ proc palet_rail__cell_net_at {inst y layer_name} {
                     lassign [list [expr {$mw - $x2}] [expr {$mw - $x1}]] x1 x2
                 }
                 set y1 [expr {$y1 + [$bb yMin]}]; set y2 [expr {$y2 + [$bb yMin]}]
-                if {$x2 - $x1 < $w} { continue }   ;# rails span the whole cell
-                if {$y1 <= $y && $y <= $y2} {
-                    if {[lsearch -exact $nets $nn] < 0} { lappend nets $nn }
-                }
+                if {$y1 <= $y && $y <= $y2} { lappend spans [list $x1 $x2] }
             }
+        }
+        if {$spans ne {} && [palet_rail__covers $spans 0 $mw] && [lsearch -exact $nets $nn] < 0} {
+            lappend nets $nn
         }
     }
     if {$nets eq {}} { return "none" }

@@ -43,7 +43,8 @@ SWING = 0.05
 class BankModel:
     """Behaviour of palet_bank: on every CLK edge (rising or falling) every word w
     with WE[w] = 1 stores WBL; RBL = the word selected by the one-hot RE; OUT = RBL
-    (at VDDH).  Unwritten words are None (X)."""
+    (at VDDH) while OE = 1, OUT = 0 while OE = 0 (the enable up-shifters' isolation).
+    Unwritten words are None (X)."""
 
     def __init__(self, words=None, bits=None):
         words, bits = words or tiler.WORDS, bits or tiler.BITS
@@ -55,7 +56,9 @@ class BankModel:
             if we >> w & 1:
                 self.mem[w] = wbl
 
-    def out(self, re: int):
+    def out(self, re: int, oe: int = 1):
+        if not oe:
+            return 0
         sel = [w for w in range(len(self.mem)) if re >> w & 1]
         if len(sel) != 1:
             return None
@@ -183,6 +186,7 @@ def schedule():
         ev[f"WE_{w}"].append((t + T_W * 0.85, 0))
         t += T_W
     samples = []
+    ev["OE"].append((0.2e-9, 1))
     for w in words_used():
         ev[f"RE_{w}"].append((t, 1))
         clk ^= 1                       # the clock keeps running: the hold loops recirculate
@@ -191,6 +195,14 @@ def schedule():
         samples.append((t + T_R * 0.95, w, m.out(1 << w)))
         ev[f"RE_{w}"].append((t + T_R * 0.97, 0))
         t += T_R
+    # isolation: the word with the most ones read again with OE low -> OUT = 0
+    w = max(words_used(), key=lambda w: bin(m.mem[w]).count("1"))
+    assert m.mem[w], "the isolation slot needs a stored 1"
+    ev["OE"].append((t, 0))
+    ev[f"RE_{w}"].append((t, 1))
+    samples.append((t + T_R * 0.95, w, m.out(1 << w, oe=0)))
+    ev[f"RE_{w}"].append((t + T_R * 0.97, 0))
+    t += T_R
     return ev, samples, edges, t
 
 

@@ -7,7 +7,7 @@ MACRO palet_bank
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN palet_bank 0 0 ;
-  SIZE 229.920 BY 60.480 ;
+  SIZE 218.880 BY 60.480 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
@@ -17,12 +17,20 @@ MACRO palet_bank
         RECT 3.255 0.000 3.465 0.600 ;
     END
   END CLK
+  PIN OE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 204.375 0.000 204.585 0.600 ;
+    END
+  END OE
   PIN OUT[0]
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 229.320 4.935 229.920 5.145 ;
+        RECT 218.280 4.935 218.880 5.145 ;
     END
   END OUT[0]
   PIN OUT[1]
@@ -30,7 +38,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 229.320 12.495 229.920 12.705 ;
+        RECT 218.280 12.495 218.880 12.705 ;
     END
   END OUT[1]
   PIN OUT[2]
@@ -38,7 +46,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 229.320 20.055 229.920 20.265 ;
+        RECT 218.280 20.055 218.880 20.265 ;
     END
   END OUT[2]
   PIN OUT[3]
@@ -46,7 +54,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 229.320 27.615 229.920 27.825 ;
+        RECT 218.280 27.615 218.880 27.825 ;
     END
   END OUT[3]
   PIN OUT[4]
@@ -54,7 +62,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 229.320 35.175 229.920 35.385 ;
+        RECT 218.280 35.175 218.880 35.385 ;
     END
   END OUT[4]
   PIN OUT[5]
@@ -62,7 +70,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 229.320 42.735 229.920 42.945 ;
+        RECT 218.280 42.735 218.880 42.945 ;
     END
   END OUT[5]
   PIN OUT[6]
@@ -70,7 +78,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 229.320 50.295 229.920 50.505 ;
+        RECT 218.280 50.295 218.880 50.505 ;
     END
   END OUT[6]
   PIN OUT[7]
@@ -78,7 +86,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 229.320 57.855 229.920 58.065 ;
+        RECT 218.280 57.855 218.880 58.065 ;
     END
   END OUT[7]
   PIN RE[0]
@@ -222,7 +230,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 33.495 0.000 33.705 0.600 ;
+        RECT 32.055 0.000 32.265 0.600 ;
     END
   END WBL[1]
   PIN WBL[2]
@@ -230,7 +238,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 59.895 0.000 60.105 0.600 ;
+        RECT 57.015 0.000 57.225 0.600 ;
     END
   END WBL[2]
   PIN WBL[3]
@@ -238,7 +246,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 86.295 0.000 86.505 0.600 ;
+        RECT 81.975 0.000 82.185 0.600 ;
     END
   END WBL[3]
   PIN WBL[4]
@@ -246,7 +254,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 112.695 0.000 112.905 0.600 ;
+        RECT 106.935 0.000 107.145 0.600 ;
     END
   END WBL[4]
   PIN WBL[5]
@@ -254,7 +262,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 139.095 0.000 139.305 0.600 ;
+        RECT 131.895 0.000 132.105 0.600 ;
     END
   END WBL[5]
   PIN WBL[6]
@@ -262,7 +270,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 165.495 0.000 165.705 0.600 ;
+        RECT 156.855 0.000 157.065 0.600 ;
     END
   END WBL[6]
   PIN WBL[7]
@@ -270,7 +278,7 @@ MACRO palet_bank
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 191.895 0.000 192.105 0.600 ;
+        RECT 181.815 0.000 182.025 0.600 ;
     END
   END WBL[7]
   PIN WE[0]
@@ -409,7 +417,7 @@ MACRO palet_bank
       LAYER Metal2 ;
         RECT 0.585 0.000 0.875 60.480 ;
       LAYER Metal2 ;
-        RECT 229.545 0.000 229.835 60.480 ;
+        RECT 218.505 0.000 218.795 60.480 ;
     END
   END VDD
   PIN VDDH
@@ -418,7 +426,7 @@ MACRO palet_bank
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 227.300 0.000 227.740 60.480 ;
+        RECT 216.260 0.000 216.700 60.480 ;
     END
   END VDDH
   PIN VSS
@@ -429,16 +437,16 @@ MACRO palet_bank
       LAYER Metal2 ;
         RECT 0.085 0.000 0.375 60.480 ;
       LAYER Metal2 ;
-        RECT 229.045 0.000 229.335 60.480 ;
+        RECT 218.005 0.000 218.295 60.480 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 229.920 60.480 ;
+      RECT 0.000 0.000 218.880 60.480 ;
     LAYER Metal2 ;
-      RECT 0.000 0.700 229.920 60.480 ;
+      RECT 0.000 0.700 218.880 60.480 ;
     LAYER Metal3 ;
-      RECT 0.700 0.000 229.220 60.480 ;
+      RECT 0.700 0.000 218.180 60.480 ;
   END
 END palet_bank
 
