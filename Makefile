@@ -85,4 +85,4 @@ bank-sim: bank-gds
 	$(PY) -m palet.bank_sim --corner all
 
 bank: bank-gds bank-png
-	$(PY) -m pytest -q -rf tests/pending/bank_checks.py
+	$(PY) -m pytest -q -rf --durations=0 tests/test_08_bank.py

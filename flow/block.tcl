@@ -12,6 +12,8 @@
 #   PALET_FILLERS     filler masters
 #   PALET_STOP_AFTER  "railcheck" to stop after placement + rail check
 #   PALET_DENSITY     first global placement density to try (default 0.5)
+#   PALET_DRT_END_ITER  last detailed-routing iteration (default 64; diagnosis only)
+#   PALET_SIGNAL_LAYERS signal routing layers (default Metal2-Metal5)
 #
 # Exit status: 0 done; 1 any error (rail check failure included).
 
@@ -138,9 +140,9 @@ if {$nrail != 0} {
 if {$stop eq "railcheck"} { exit 0 }
 
 # ------------------------------------------------------------ route
-set_routing_layers -signal Metal2-Metal5
+set_routing_layers -signal [env_or PALET_SIGNAL_LAYERS Metal2-Metal5]
 global_route -verbose
-detailed_route -output_drc $out/${design}_route_drc.rpt -verbose 1
+detailed_route -output_drc $out/${design}_route_drc.rpt -verbose 1 -droute_end_iter [env_or PALET_DRT_END_ITER 64]
 filler_placement $fillers
 if {[catch {check_placement -verbose} err]} {
     puts "PALET-FLOW: check_placement after filler placement failed: $err"

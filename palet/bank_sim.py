@@ -164,7 +164,11 @@ def writes():
     return [(w, DATA[k % 4] & mask if tiler.BITS >= 8 else [0b01, 0b10, 0b00, 0b11][k % 4] & mask)
             for k, w in enumerate(words_used())]
 T_W = 2.0e-9     # write slot: WE + data at start, clock edge at mid-slot, WE off at end
-T_R = 4.0e-9     # read slot: RE on at start, sample at the end
+T_R = 3.0e-9     # read slot: RE on at start, clock edge at mid-slot, sample at 95 %
+# .tran step: ngspice's largest step is min(TSTEP, span / 50); 50 ps (the input ramps
+# are 50 ps) leaves the step to the truncation-error control at every edge.  10 ps
+# gave the same OUT values to 0.01 mV at tt in twice the time.
+T_STEP = 50e-12
 T_RISE = 50e-12
 
 
@@ -235,7 +239,7 @@ def deck(netlist: Path, corner: str, ports: list[str]) -> tuple[str, list, float
             n = f"o{k}_{b}"
             names.append(n)
             lines.append(f".meas tran {n} FIND v(OUT_{b}) AT={t:.4g}")
-    lines += [f".tran 10p {tend:.4g}", ".end"]
+    lines += [f".tran {T_STEP:.4g} {tend:.4g}", ".end"]
     return "\n".join(lines) + "\n", names, tend
 
 
@@ -272,6 +276,56 @@ def run_deck(deck_text: str, names: list[str], keep: Path | None = None, timeout
     return {n: (None if n.lower() in failed or n.lower() not in vals else vals[n.lower()]) for n in names}
 
 
+VERILOG_MODEL = tiler.ROOT / "views" / "palet_bank.v"
+
+
+def verilog_expected(out_dir: Path | None = None) -> list:
+    """OUT of views/palet_bank.v (Icarus Verilog) at every sample time of the
+    schedule, driven by the same events as the ngspice deck: the words the
+    extracted bank must read.  None where the model gives x or z."""
+    import tempfile
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} not found on PATH: the bank transient is compared with "
+                               f"{VERILOG_MODEL.name} through Icarus Verilog")
+    ev, samples, _, tend = schedule()
+    W, B = tiler.WORDS, tiler.BITS
+    L = ["`timescale 1ps/1ps", "module tb;",
+         f"  reg [{B - 1}:0] WBL = 0; reg [{W - 1}:0] WE = 0, RE = 0; reg CLK = 0, OE = 0;",
+         f"  wire [{B - 1}:0] OUT;",
+         f"  palet_bank #(.WORDS({W}), .BITS({B})) dut(.WBL(WBL), .WE(WE), .RE(RE), .CLK(CLK), .OE(OE), .OUT(OUT));",
+         "  initial begin"]
+    # every input change at the middle of its ramp (PWL: t .. t + T_RISE)
+    acts = []
+    for sig, lst in ev.items():
+        m = re.fullmatch(r"(WBL|WE|RE)_(\d+)", sig)
+        ref = f"{m.group(1)}[{m.group(2)}]" if m else sig
+        for t, v in lst:
+            acts.append((round((t + T_RISE / 2) * 1e12), f"{ref} = {v};"))
+    for t, _, _ in samples:
+        acts.append((round(t * 1e12), '$display("SAMPLE %b", OUT);'))
+    now = 0
+    for t, a in sorted(acts, key=lambda x: x[0]):
+        if t > now:
+            L.append(f"    #{t - now};")
+            now = t
+        L.append(f"    {a}")
+    L += ["    $finish;", "  end", "endmodule"]
+    work = Path(out_dir) if out_dir else Path(tempfile.mkdtemp(prefix="banksim_v_"))
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "tb.v").write_text("\n".join(L) + "\n")
+    p = subprocess.run(["iverilog", "-g2012", "-o", str(work / "tb.vvp"), str(work / "tb.v"), str(VERILOG_MODEL)],
+                       capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RuntimeError(f"iverilog failed on {work / 'tb.v'}:\n{p.stdout}{p.stderr}")
+    p = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True)
+    got = re.findall(r"^SAMPLE ([01xz]+)$", p.stdout, re.M)
+    if p.returncode != 0 or len(got) != len(samples):
+        raise RuntimeError(f"vvp on {work / 'tb.vvp'}: exit {p.returncode}, {len(got)} of {len(samples)} "
+                           f"samples:\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+    return [None if re.search(r"[xz]", g) else int(g, 2) for g in got]
+
+
 def run(corner: str, netlist: Path | None = None, ports=None, keep: Path | None = None,
         timeout: float = 600) -> dict:
     if netlist is None:
@@ -283,8 +337,12 @@ def run(corner: str, netlist: Path | None = None, ports=None, keep: Path | None 
     res = run_deck(text, names, keep=keep, timeout=timeout)
     secs = time.perf_counter() - t0
     _, samples, edges, _ = schedule()
+    model = verilog_expected(keep)
+    twin = [exp for _, _, exp in samples]
+    if model != twin:
+        raise RuntimeError(f"{VERILOG_MODEL.name} ({model}) and its Python twin ({twin}) disagree")
     rows, ok = [], True
-    for k, (t, w, exp) in enumerate(samples):
+    for k, ((t, w, _), exp) in enumerate(zip(samples, model)):
         got_bits, full = [], True
         for b in range(tiler.BITS):
             v = res[f"o{k}_{b}"]
