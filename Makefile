@@ -91,7 +91,7 @@ bank-sim: bank-gds
 	$(PY) -m palet.bank_sim --corner all
 
 bank: bank-gds bank-png
-	$(PY) -m pytest -q -rf tests/pending/bank_checks.py
+	$(PY) -m pytest -q -rf --durations=0 tests/test_08_bank.py
 
 # XOR of Activ/GatPoly/Metal1 of every built palet cell against every kit cell, 8 orientations
 # (palet/xor.py); fails if any palet cell equals a kit cell.
