@@ -3,14 +3,14 @@
 //
 // Every single-height cell (logic, DET flops, tri-state inverter, ties, the
 // decap) and every double-height cell (up-shifters, enable up-shifter,
-// isolation clamps, and the double-height tap, fills and VDDH NWell tie as
+// down-shifter, isolation clamps, and the double-height tap, fills and VDDH NWell tie as
 // instances of their own).  Row taps (palet_tap) are inserted by the flow,
 // fillers (palet_fill_*) after routing.  VDD/VSS are connected by the flow
 // (global_connect); VDDH is an explicit port wired to every 3.3 V cell.
 module palet_allcells (
     input  wire clk, d0, d1, d2, in0, in1, in2, en,
     output wire q0, q1, q2, q3, q4, q5, bl, th, tl,
-    output wire hv0, hv1, hv2, hv3, hv4,
+    output wire hv0, hv1, hv2, hv3, hv4, lv0,
     inout  wire VDDH
 );
     wire n0, n1, n2, n3, n4, n5, n6, n7, n8, ck;
@@ -46,6 +46,9 @@ module palet_allcells (
     palet_isohi_1  u_isohi  (.A(n3), .EN(n5), .X(hv3), .VDDH(VDDH));
     palet_buf_1    u_buf1_2 (.A(q5), .Y(n6));
     palet_lsup_1   u_lsup1b (.A(n6), .X(hv4), .VDDH(VDDH));
+
+    // 3.3 V -> 1.2 V
+    palet_lsdn_1   u_lsdn   (.A(hv1), .X(lv0));
 
     // physical cells
     palet_decap_4  u_decap ();
