@@ -14,11 +14,11 @@
    palet_dhtap: extracted (palet.extract, Magic RC)
    palet_isohi_1: extracted (palet.extract, Magic RC)
    palet_isolo_1: extracted (palet.extract, Magic RC)
+   palet_lsdn_1: extracted (palet.extract, Magic RC)
    palet_lsup_1: extracted (palet.extract, Magic RC)
    palet_lsup_4: extracted (palet.extract, Magic RC)
    palet_lsupen_1: extracted (palet.extract, Magic RC)
    palet_vddhtie: extracted (palet.extract, Magic RC)
- Not in this file (no layout source yet): palet_lsdn_1.
 */
 library (palet_hv_fast_1p32V_3p60V_m40C) {
   technology (cmos);
@@ -152,9 +152,9 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
       related_power_pin : "VDDH";
       related_ground_pin : "VSS";
       isolation_cell_data_pin : true;
-      capacitance : 0.007903;
-      rise_capacitance : 0.007906;
-      fall_capacitance : 0.0079;
+      capacitance : 0.007902;
+      rise_capacitance : 0.007905;
+      fall_capacitance : 0.007898;
       max_transition : 0.5;
     }
     pin (EN) {
@@ -162,9 +162,9 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
       related_power_pin : "VDDH";
       related_ground_pin : "VSS";
       isolation_cell_enable_pin : true;
-      capacitance : 0.004841;
-      rise_capacitance : 0.004836;
-      fall_capacitance : 0.004846;
+      capacitance : 0.004839;
+      rise_capacitance : 0.004834;
+      fall_capacitance : 0.004844;
       max_transition : 0.5;
     }
     pin (X) {
@@ -183,8 +183,8 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.07504, 0.1121, 0.2616", \
-            "0.09154, 0.1279, 0.2771", \
+            "0.07503, 0.1121, 0.2615", \
+            "0.09153, 0.1279, 0.2771", \
             "0.1095, 0.1492, 0.2981" \
           );
         }
@@ -192,7 +192,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.02431, 0.06777, 0.2753", \
+            "0.02431, 0.06776, 0.2753", \
             "0.02522, 0.06811, 0.2753", \
             "0.03498, 0.07541, 0.2775" \
           );
@@ -201,7 +201,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.09434, 0.1351, 0.2738", \
+            "0.09433, 0.1351, 0.2738", \
             "0.1186, 0.1587, 0.2972", \
             "0.2248, 0.2668, 0.4072" \
           );
@@ -210,8 +210,8 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.02713, 0.06482, 0.2311", \
-            "0.02737, 0.06507, 0.2312", \
+            "0.02712, 0.06482, 0.2311", \
+            "0.02736, 0.06506, 0.2312", \
             "0.03617, 0.07281, 0.2356" \
           );
         }
@@ -226,7 +226,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.1693, 0.2061, 0.3555", \
-            "0.196, 0.2328, 0.3821", \
+            "0.196, 0.2327, 0.3821", \
             "0.3086, 0.3452, 0.4942" \
           );
         }
@@ -234,9 +234,9 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.02699, 0.06935, 0.2758", \
-            "0.02692, 0.0694, 0.2758", \
-            "0.02755, 0.06974, 0.2758" \
+            "0.02697, 0.06935, 0.2758", \
+            "0.02691, 0.0694, 0.2758", \
+            "0.02754, 0.06974, 0.2758" \
           );
         }
         cell_fall (delay_3x3) {
@@ -244,17 +244,17 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.1688, 0.2094, 0.348", \
-            "0.1857, 0.2262, 0.3649", \
-            "0.2223, 0.263, 0.4016" \
+            "0.1857, 0.2262, 0.3648", \
+            "0.2223, 0.2629, 0.4016" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.02755, 0.06513, 0.2312", \
-            "0.02753, 0.06518, 0.2312", \
-            "0.02866, 0.06613, 0.2314" \
+            "0.02755, 0.06511, 0.2312", \
+            "0.02752, 0.06517, 0.2312", \
+            "0.02865, 0.06612, 0.2314" \
           );
         }
       }
@@ -265,8 +265,8 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03785, 0.0404, 0.04348", \
-            "0.04444, 0.04503, 0.04778", \
+            "0.03784, 0.04038, 0.04347", \
+            "0.04443, 0.04502, 0.04776", \
             "0.1257, 0.1205, 0.1175" \
           );
         }
@@ -287,9 +287,9 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.1948, 0.1941, 0.1957", \
-            "0.198, 0.1973, 0.199", \
-            "0.2575, 0.2559, 0.2568" \
+            "0.1948, 0.194, 0.1957", \
+            "0.198, 0.1973, 0.1989", \
+            "0.2574, 0.2559, 0.2567" \
           );
         }
         fall_power (energy_3x3) {
@@ -298,7 +298,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           values ( \
             "0.1653, 0.1643, 0.1649", \
             "0.169, 0.168, 0.1686", \
-            "0.2268, 0.2248, 0.2247" \
+            "0.2268, 0.2247, 0.2247" \
           );
         }
       }
@@ -347,8 +347,8 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
       related_power_pin : "VDDH";
       related_ground_pin : "VSS";
       isolation_cell_data_pin : true;
-      capacitance : 0.006313;
-      rise_capacitance : 0.006308;
+      capacitance : 0.006312;
+      rise_capacitance : 0.006307;
       fall_capacitance : 0.006318;
       max_transition : 0.5;
     }
@@ -357,9 +357,9 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
       related_power_pin : "VDDH";
       related_ground_pin : "VSS";
       isolation_cell_enable_pin : true;
-      capacitance : 0.006198;
-      rise_capacitance : 0.006202;
-      fall_capacitance : 0.006194;
+      capacitance : 0.006196;
+      rise_capacitance : 0.0062;
+      fall_capacitance : 0.006192;
       max_transition : 0.5;
     }
     pin (X) {
@@ -378,7 +378,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.07282, 0.112, 0.2622", \
+            "0.07281, 0.112, 0.2622", \
             "0.08562, 0.1245, 0.2744", \
             "0.08574, 0.1265, 0.2777" \
           );
@@ -387,8 +387,8 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.02613, 0.07008, 0.2764", \
-            "0.02762, 0.07092, 0.2764", \
+            "0.02613, 0.07007, 0.2764", \
+            "0.02761, 0.07092, 0.2764", \
             "0.03583, 0.07783, 0.2806" \
           );
         }
@@ -396,17 +396,17 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.09221, 0.1303, 0.2657", \
+            "0.0922, 0.1303, 0.2657", \
             "0.1192, 0.1567, 0.292", \
-            "0.243, 0.2838, 0.4194" \
+            "0.243, 0.2838, 0.4193" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.02515, 0.06055, 0.2287", \
-            "0.02535, 0.06088, 0.2288", \
+            "0.02514, 0.06056, 0.2287", \
+            "0.02534, 0.06088, 0.2288", \
             "0.03552, 0.06983, 0.2308" \
           );
         }
@@ -420,18 +420,18 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.07951, 0.1186, 0.2688", \
+            "0.0795, 0.1186, 0.2688", \
             "0.08481, 0.1237, 0.2737", \
-            "0.06854, 0.1109, 0.2624" \
+            "0.06854, 0.1108, 0.2624" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.02608, 0.07013, 0.2764", \
-            "0.02728, 0.07078, 0.2764", \
-            "0.03698, 0.0794, 0.2798" \
+            "0.02607, 0.07012, 0.2764", \
+            "0.02727, 0.07077, 0.2764", \
+            "0.03697, 0.07939, 0.2798" \
           );
         }
         cell_fall (delay_3x3) {
@@ -447,8 +447,8 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.02887, 0.06355, 0.2291", \
-            "0.02912, 0.06366, 0.2291", \
+            "0.02886, 0.06355, 0.2291", \
+            "0.02912, 0.06365, 0.2291", \
             "0.03789, 0.07196, 0.2308" \
           );
         }
@@ -460,8 +460,8 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.04892, 0.05072, 0.05349", \
-            "0.05656, 0.0563, 0.05838", \
+            "0.04891, 0.05071, 0.05347", \
+            "0.05655, 0.05629, 0.05837", \
             "0.1304, 0.1248, 0.121" \
           );
         }
@@ -482,8 +482,8 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.04915, 0.05101, 0.05365", \
-            "0.05399, 0.05404, 0.05623", \
+            "0.04914, 0.05099, 0.05364", \
+            "0.05398, 0.05403, 0.05622", \
             "0.1293, 0.1234, 0.1194" \
           );
         }
@@ -494,6 +494,118 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
             "0.1507, 0.1488, 0.1488", \
             "0.1551, 0.1527, 0.1525", \
             "0.2319, 0.2248, 0.2192" \
+          );
+        }
+      }
+    }
+  }
+  cell (palet_lsdn_1) {
+    /* netlist: extracted */
+    area : 54.43;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    input_voltage_range (3, 3.6);
+    output_voltage_range (1.08, 1.32);
+    cell_leakage_power : 63.42;
+    leakage_power () {
+      when : "!A";
+      value : 78.58;
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      when : "A";
+      value : 48.26;
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+      std_cell_main_rail : true; /* the middle rail of the double-height row */
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      input_signal_level : "VDDH"; /* no VDDH pin: the input swings to VDDH */
+      level_shifter_data_pin : true;
+      input_voltage_range (3, 3.6);
+      capacitance : 0.006719;
+      rise_capacitance : 0.006703;
+      fall_capacitance : 0.006734;
+      max_transition : 0.5;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "A";
+      power_down_function : "!VDD + VSS";
+      output_voltage_range (1.08, 1.32);
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.03683, 0.06259, 0.1682", \
+            "0.02814, 0.05713, 0.1657", \
+            "-0.1035, -0.07178, 0.03763" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.01346, 0.04668, 0.2006", \
+            "0.01663, 0.05084, 0.2013", \
+            "0.02399, 0.05351, 0.2051" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.1527, 0.1903, 0.3032", \
+            "0.1934, 0.2309, 0.3435", \
+            "0.475, 0.5123, 0.6249" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02838, 0.05933, 0.1993", \
+            "0.02836, 0.05937, 0.1993", \
+            "0.02827, 0.05946, 0.1993" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "-0.009257, -0.008835, -0.008841", \
+            "-0.01005, -0.009714, -0.00955", \
+            "-0.01067, -0.01061, -0.01043" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02499, 0.02513, 0.02545", \
+            "0.02378, 0.0239, 0.02416", \
+            "0.02327, 0.02335, 0.02358" \
           );
         }
       }
@@ -514,7 +626,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     }
     leakage_power () {
       when : "!A";
-      value : 12.79;
+      value : 12.8;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -548,7 +660,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
       input_voltage_range (1.08, 1.32);
       capacitance : 0.01345;
       rise_capacitance : 0.01344;
-      fall_capacitance : 0.01346;
+      fall_capacitance : 0.01345;
       max_transition : 0.5;
     }
     pin (X) {
@@ -585,7 +697,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.3091, 0.3561, 0.5017", \
+            "0.3091, 0.3561, 0.5018", \
             "0.3341, 0.381, 0.5265", \
             "0.4257, 0.4726, 0.618" \
           );
@@ -609,7 +721,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           values ( \
             "-0.001681, -0.001681, -0.00168", \
             "-0.001803, -0.001803, -0.001803", \
-            "-0.0002875, -0.0002894, -0.0002895" \
+            "-0.0002876, -0.0002895, -0.0002896" \
           );
         }
         fall_power (energy_3x3) {
@@ -630,17 +742,17 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.2433, 0.2368, 0.2335", \
-            "0.2482, 0.2416, 0.2382", \
-            "0.3255, 0.3172, 0.3079" \
+            "0.2482, 0.2417, 0.2382", \
+            "0.3256, 0.3172, 0.3079" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.2709, 0.2629, 0.2573", \
+            "0.2709, 0.2629, 0.2574", \
             "0.2615, 0.2533, 0.2476", \
-            "0.2688, 0.2605, 0.2544" \
+            "0.2689, 0.2605, 0.2544" \
           );
         }
       }
@@ -661,7 +773,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     }
     leakage_power () {
       when : "!A";
-      value : 41.38;
+      value : 41.37;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -715,16 +827,16 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.3638, 0.3788, 0.4248", \
-            "0.4058, 0.4207, 0.4668", \
-            "0.6222, 0.6372, 0.6832" \
+            "0.4057, 0.4207, 0.4668", \
+            "0.6221, 0.6371, 0.6832" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03283, 0.04428, 0.09151", \
-            "0.03275, 0.04439, 0.0915", \
+            "0.03283, 0.04428, 0.0915", \
+            "0.03274, 0.04439, 0.09149", \
             "0.03283, 0.04428, 0.09153" \
           );
         }
@@ -733,7 +845,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.3109, 0.3262, 0.3733", \
-            "0.3397, 0.3551, 0.4022", \
+            "0.3397, 0.355, 0.4021", \
             "0.4305, 0.4458, 0.4929" \
           );
         }
@@ -741,8 +853,8 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03202, 0.04413, 0.08527", \
-            "0.03189, 0.04416, 0.08523", \
+            "0.03201, 0.04412, 0.08526", \
+            "0.03188, 0.04417, 0.08523", \
             "0.0319, 0.04408, 0.08517" \
           );
         }
@@ -754,7 +866,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "-0.00189, -0.001891, -0.001889", \
+            "-0.00189, -0.00189, -0.001889", \
             "-0.002012, -0.002013, -0.002015", \
             "-0.0005003, -0.0005003, -0.0005003" \
           );
@@ -777,15 +889,15 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.5497, 0.5273, 0.4999", \
-            "0.5574, 0.5348, 0.5078", \
-            "0.6284, 0.6059, 0.5787" \
+            "0.5573, 0.5347, 0.5077", \
+            "0.6284, 0.6058, 0.5787" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.5485, 0.5304, 0.5018", \
+            "0.5484, 0.5303, 0.5018", \
             "0.5391, 0.5211, 0.4927", \
             "0.5414, 0.5233, 0.495" \
           );
@@ -902,9 +1014,9 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.04509, 0.08318, 0.278", \
-            "0.045, 0.0831, 0.278", \
-            "0.04454, 0.08276, 0.278" \
+            "0.04509, 0.08318, 0.2781", \
+            "0.04501, 0.0831, 0.278", \
+            "0.04453, 0.08276, 0.278" \
           );
         }
         cell_fall (delay_3x3) {
@@ -913,16 +1025,16 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           values ( \
             "0.3226, 0.3696, 0.5154", \
             "0.355, 0.402, 0.5478", \
-            "0.4696, 0.5166, 0.6624" \
+            "0.4696, 0.5166, 0.6625" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.04598, 0.08492, 0.2417", \
-            "0.04609, 0.08485, 0.2417", \
-            "0.04598, 0.08492, 0.2417" \
+            "0.04599, 0.08492, 0.2417", \
+            "0.04609, 0.08486, 0.2417", \
+            "0.04598, 0.08493, 0.2417" \
           );
         }
       }
@@ -936,26 +1048,26 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.2751, 0.3183, 0.4655", \
-            "0.301, 0.3442, 0.4914", \
-            "0.3893, 0.4323, 0.5795" \
+            "0.3011, 0.3442, 0.4914", \
+            "0.3894, 0.4323, 0.5795" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.04492, 0.08315, 0.278", \
+            "0.04493, 0.08315, 0.2781", \
             "0.045, 0.0831, 0.278", \
-            "0.04454, 0.08271, 0.278" \
+            "0.04454, 0.08272, 0.278" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.3274, 0.3745, 0.5203", \
-            "0.3603, 0.4073, 0.5531", \
-            "0.4797, 0.5267, 0.6725" \
+            "0.3275, 0.3745, 0.5203", \
+            "0.3603, 0.4073, 0.5532", \
+            "0.4797, 0.5268, 0.6726" \
           );
         }
         fall_transition (delay_3x3) {
@@ -964,7 +1076,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           values ( \
             "0.04598, 0.08492, 0.2417", \
             "0.04607, 0.08488, 0.2417", \
-            "0.04597, 0.08492, 0.2417" \
+            "0.04598, 0.08492, 0.2417" \
           );
         }
       }
@@ -1028,7 +1140,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.02954, 0.02954, 0.02954", \
+            "0.02955, 0.02955, 0.02955", \
             "0.02956, 0.02956, 0.02956", \
             "0.03188, 0.03188, 0.03188" \
           );
@@ -1042,7 +1154,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.2622, 0.2546, 0.2495", \
-            "0.2617, 0.2541, 0.2491", \
+            "0.2617, 0.2542, 0.2491", \
             "0.2583, 0.2508, 0.2459" \
           );
         }
@@ -1051,7 +1163,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.2667, 0.2585, 0.2525", \
-            "0.2667, 0.2585, 0.2525", \
+            "0.2668, 0.2585, 0.2525", \
             "0.2787, 0.2705, 0.2644" \
           );
         }

@@ -14,11 +14,11 @@
    palet_dhtap: extracted (palet.extract, Magic RC)
    palet_isohi_1: extracted (palet.extract, Magic RC)
    palet_isolo_1: extracted (palet.extract, Magic RC)
+   palet_lsdn_1: extracted (palet.extract, Magic RC)
    palet_lsup_1: extracted (palet.extract, Magic RC)
    palet_lsup_4: extracted (palet.extract, Magic RC)
    palet_lsupen_1: extracted (palet.extract, Magic RC)
    palet_vddhtie: extracted (palet.extract, Magic RC)
- Not in this file (no layout source yet): palet_lsdn_1.
 */
 library (palet_hv_slow_1p08V_3p00V_125C) {
   technology (cmos);
@@ -152,9 +152,9 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
       related_power_pin : "VDDH";
       related_ground_pin : "VSS";
       isolation_cell_data_pin : true;
-      capacitance : 0.00727;
-      rise_capacitance : 0.007264;
-      fall_capacitance : 0.007276;
+      capacitance : 0.007268;
+      rise_capacitance : 0.007262;
+      fall_capacitance : 0.007275;
       max_transition : 0.5;
     }
     pin (EN) {
@@ -162,9 +162,9 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
       related_power_pin : "VDDH";
       related_ground_pin : "VSS";
       isolation_cell_enable_pin : true;
-      capacitance : 0.004498;
-      rise_capacitance : 0.004496;
-      fall_capacitance : 0.0045;
+      capacitance : 0.004496;
+      rise_capacitance : 0.004494;
+      fall_capacitance : 0.004499;
       max_transition : 0.5;
     }
     pin (X) {
@@ -185,34 +185,34 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           values ( \
             "0.1412, 0.2251, 0.5636", \
             "0.1634, 0.2469, 0.5857", \
-            "0.235, 0.3205, 0.6597" \
+            "0.235, 0.3205, 0.6596" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.05242, 0.1554, 0.635", \
-            "0.05253, 0.1554, 0.635", \
-            "0.06313, 0.1605, 0.6356" \
+            "0.05241, 0.1554, 0.635", \
+            "0.05251, 0.1554, 0.635", \
+            "0.06312, 0.1605, 0.6355" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.2063, 0.288, 0.5505", \
-            "0.2218, 0.303, 0.5656", \
-            "0.3306, 0.4141, 0.6799" \
+            "0.2063, 0.2879, 0.5505", \
+            "0.2217, 0.3029, 0.5655", \
+            "0.3305, 0.4141, 0.6798" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.0562, 0.1312, 0.4476", \
-            "0.05621, 0.1313, 0.4476", \
-            "0.06313, 0.1394, 0.45" \
+            "0.05619, 0.1312, 0.4476", \
+            "0.05619, 0.1313, 0.4476", \
+            "0.06312, 0.1394, 0.45" \
           );
         }
       }
@@ -225,36 +225,36 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.3454, 0.4293, 0.7692", \
-            "0.3688, 0.4528, 0.7927", \
-            "0.4942, 0.578, 0.9177" \
+            "0.3453, 0.4293, 0.7692", \
+            "0.3688, 0.4527, 0.7926", \
+            "0.4941, 0.5779, 0.9177" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.05739, 0.1582, 0.6359", \
-            "0.05743, 0.1582, 0.6359", \
-            "0.05783, 0.1584, 0.6359" \
+            "0.05737, 0.1582, 0.6358", \
+            "0.05742, 0.1582, 0.6358", \
+            "0.05782, 0.1584, 0.6359" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.3428, 0.4242, 0.6869", \
-            "0.3644, 0.4458, 0.7086", \
-            "0.4472, 0.5286, 0.7915" \
+            "0.3427, 0.4241, 0.6868", \
+            "0.3644, 0.4458, 0.7085", \
+            "0.4471, 0.5286, 0.7915" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.05668, 0.1316, 0.4477", \
-            "0.05665, 0.1316, 0.4477", \
-            "0.05721, 0.1322, 0.4478" \
+            "0.05667, 0.1316, 0.4477", \
+            "0.05663, 0.1316, 0.4477", \
+            "0.05719, 0.1322, 0.4478" \
           );
         }
       }
@@ -265,18 +265,18 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.027, 0.02936, 0.03093", \
-            "0.02573, 0.02781, 0.02957", \
-            "0.03762, 0.03749, 0.03877" \
+            "0.02699, 0.02935, 0.03092", \
+            "0.02572, 0.0278, 0.02956", \
+            "0.03761, 0.03748, 0.03876" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.09523, 0.09583, 0.09694", \
-            "0.09328, 0.09367, 0.09482", \
-            "0.1071, 0.1058, 0.1063" \
+            "0.09523, 0.09582, 0.09694", \
+            "0.09327, 0.09366, 0.09482", \
+            "0.107, 0.1058, 0.1063" \
           );
         }
       }
@@ -287,8 +287,8 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.1269, 0.1275, 0.1291", \
-            "0.1257, 0.1263, 0.128", \
+            "0.1268, 0.1275, 0.1291", \
+            "0.1257, 0.1263, 0.1279", \
             "0.1337, 0.1342, 0.1357" \
           );
         }
@@ -311,7 +311,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
     cell_leakage_power : 109.9;
     leakage_power () {
       when : "!A&!EN";
-      value : 90.01;
+      value : 90.02;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -347,9 +347,9 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
       related_power_pin : "VDDH";
       related_ground_pin : "VSS";
       isolation_cell_data_pin : true;
-      capacitance : 0.005838;
-      rise_capacitance : 0.005835;
-      fall_capacitance : 0.005841;
+      capacitance : 0.005837;
+      rise_capacitance : 0.005834;
+      fall_capacitance : 0.00584;
       max_transition : 0.5;
     }
     pin (EN) {
@@ -357,9 +357,9 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
       related_power_pin : "VDDH";
       related_ground_pin : "VSS";
       isolation_cell_enable_pin : true;
-      capacitance : 0.005703;
-      rise_capacitance : 0.00571;
-      fall_capacitance : 0.005695;
+      capacitance : 0.005701;
+      rise_capacitance : 0.005708;
+      fall_capacitance : 0.005693;
       max_transition : 0.5;
     }
     pin (X) {
@@ -379,7 +379,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.1478, 0.2363, 0.5764", \
-            "0.1665, 0.2545, 0.5948", \
+            "0.1665, 0.2544, 0.5948", \
             "0.2211, 0.311, 0.6535" \
           );
         }
@@ -387,9 +387,9 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.05731, 0.1596, 0.6364", \
-            "0.05738, 0.1598, 0.6364", \
-            "0.06623, 0.1665, 0.6382" \
+            "0.0573, 0.1596, 0.6364", \
+            "0.05737, 0.1597, 0.6364", \
+            "0.06622, 0.1665, 0.6382" \
           );
         }
         cell_fall (delay_3x3) {
@@ -405,9 +405,9 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.05189, 0.1218, 0.4409", \
-            "0.05193, 0.1219, 0.4409", \
-            "0.06011, 0.1287, 0.4418" \
+            "0.05188, 0.1218, 0.4409", \
+            "0.05192, 0.1219, 0.4409", \
+            "0.0601, 0.1287, 0.4418" \
           );
         }
       }
@@ -429,9 +429,9 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.05725, 0.1597, 0.6364", \
-            "0.05738, 0.1597, 0.6364", \
-            "0.06684, 0.1664, 0.6374" \
+            "0.05724, 0.1596, 0.6364", \
+            "0.05737, 0.1597, 0.6364", \
+            "0.06682, 0.1664, 0.6374" \
           );
         }
         cell_fall (delay_3x3) {
@@ -448,7 +448,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.05787, 0.1261, 0.4421", \
-            "0.05787, 0.1262, 0.4421", \
+            "0.05786, 0.1262, 0.4421", \
             "0.06406, 0.1304, 0.4426" \
           );
         }
@@ -460,17 +460,17 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03282, 0.03467, 0.03628", \
-            "0.03211, 0.03366, 0.0354", \
-            "0.04426, 0.04369, 0.04462" \
+            "0.03281, 0.03466, 0.03628", \
+            "0.0321, 0.03365, 0.03539", \
+            "0.04425, 0.04368, 0.04462" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.07978, 0.08074, 0.08206", \
-            "0.07727, 0.07799, 0.07935", \
+            "0.07978, 0.08073, 0.08206", \
+            "0.07726, 0.07799, 0.07935", \
             "0.08838, 0.08738, 0.08806" \
           );
         }
@@ -482,9 +482,9 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03355, 0.03538, 0.03694", \
-            "0.0319, 0.03351, 0.03518", \
-            "0.04201, 0.04168, 0.04278" \
+            "0.03354, 0.03538, 0.03693", \
+            "0.03189, 0.0335, 0.03517", \
+            "0.042, 0.04167, 0.04277" \
           );
         }
         fall_power (energy_3x3) {
@@ -492,8 +492,120 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.09671, 0.09656, 0.09745", \
-            "0.09497, 0.09474, 0.09564", \
+            "0.09498, 0.09474, 0.09564", \
             "0.1062, 0.1047, 0.1048" \
+          );
+        }
+      }
+    }
+  }
+  cell (palet_lsdn_1) {
+    /* netlist: extracted */
+    area : 54.43;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    input_voltage_range (3, 3.6);
+    output_voltage_range (1.08, 1.32);
+    cell_leakage_power : 192.4;
+    leakage_power () {
+      when : "!A";
+      value : 316.7;
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      when : "A";
+      value : 68.22;
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+      std_cell_main_rail : true; /* the middle rail of the double-height row */
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      input_signal_level : "VDDH"; /* no VDDH pin: the input swings to VDDH */
+      level_shifter_data_pin : true;
+      input_voltage_range (3, 3.6);
+      capacitance : 0.006164;
+      rise_capacitance : 0.006153;
+      fall_capacitance : 0.006175;
+      max_transition : 0.5;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "A";
+      power_down_function : "!VDD + VSS";
+      output_voltage_range (1.08, 1.32);
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.07586, 0.1384, 0.3979", \
+            "0.09481, 0.1585, 0.4191", \
+            "0.04551, 0.1178, 0.3914" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.03093, 0.1125, 0.4833", \
+            "0.03456, 0.1128, 0.4833", \
+            "0.04398, 0.1236, 0.4943" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.4198, 0.5153, 0.802", \
+            "0.4228, 0.5179, 0.8039", \
+            "0.6828, 0.7778, 1.064" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.07204, 0.1472, 0.493", \
+            "0.07204, 0.1472, 0.493", \
+            "0.07203, 0.1473, 0.493" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "-0.005461, -0.005275, -0.005343", \
+            "-0.005782, -0.00558, -0.005546", \
+            "-0.006226, -0.006083, -0.005952" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.01628, 0.01643, 0.01666", \
+            "0.01535, 0.01547, 0.01567", \
+            "0.0148, 0.01492, 0.0151" \
           );
         }
       }
@@ -567,16 +679,16 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.756, 0.8811, 1.217", \
-            "0.797, 0.9219, 1.258", \
-            "1.022, 1.146, 1.482" \
+            "0.7561, 0.8811, 1.217", \
+            "0.797, 0.922, 1.258", \
+            "1.022, 1.147, 1.482" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.1666, 0.2529, 0.65", \
+            "0.1666, 0.253, 0.65", \
             "0.1662, 0.2526, 0.6499", \
             "0.1636, 0.2504, 0.6495" \
           );
@@ -595,7 +707,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.09672, 0.1772, 0.4784", \
-            "0.09669, 0.1772, 0.4784", \
+            "0.0967, 0.1772, 0.4784", \
             "0.09675, 0.1772, 0.4784" \
           );
         }
@@ -607,7 +719,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "-0.0009129, -0.0009125, -0.0009123", \
+            "-0.0009129, -0.0009125, -0.0009124", \
             "-0.001032, -0.001032, -0.001032", \
             "-0.001063, -0.001063, -0.001063" \
           );
@@ -661,7 +773,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
     }
     leakage_power () {
       when : "!A";
-      value : 466.3;
+      value : 466.2;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -723,17 +835,17 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.06321, 0.09168, 0.2023", \
-            "0.06321, 0.09168, 0.2023", \
-            "0.06326, 0.09165, 0.2023" \
+            "0.0632, 0.09167, 0.2023", \
+            "0.0632, 0.09167, 0.2023", \
+            "0.06325, 0.09164, 0.2023" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "1.219, 1.252, 1.347", \
-            "1.224, 1.257, 1.352", \
+            "1.219, 1.251, 1.347", \
+            "1.224, 1.256, 1.352", \
             "1.354, 1.387, 1.482" \
           );
         }
@@ -741,8 +853,8 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.06646, 0.09166, 0.1732", \
-            "0.06632, 0.09152, 0.1731", \
+            "0.06646, 0.09165, 0.1732", \
+            "0.06631, 0.09151, 0.1731", \
             "0.06613, 0.09135, 0.1729" \
           );
         }
@@ -776,9 +888,9 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.3774, 0.368, 0.3598", \
-            "0.376, 0.3666, 0.3584", \
-            "0.3808, 0.3714, 0.3631" \
+            "0.3773, 0.368, 0.3597", \
+            "0.376, 0.3666, 0.3583", \
+            "0.3807, 0.3714, 0.3631" \
           );
         }
         fall_power (energy_3x3) {
@@ -903,7 +1015,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.1699, 0.2584, 0.6532", \
-            "0.1697, 0.2583, 0.6531", \
+            "0.1698, 0.2583, 0.6531", \
             "0.1679, 0.2568, 0.6528" \
           );
         }
@@ -912,7 +1024,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "1.129, 1.229, 1.518", \
-            "1.164, 1.264, 1.553", \
+            "1.165, 1.264, 1.553", \
             "1.336, 1.436, 1.725" \
           );
         }
@@ -921,8 +1033,8 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.09795, 0.1787, 0.4799", \
-            "0.09793, 0.1786, 0.4799", \
-            "0.09794, 0.1786, 0.4799" \
+            "0.09794, 0.1787, 0.4799", \
+            "0.09794, 0.1787, 0.4799" \
           );
         }
       }
@@ -937,7 +1049,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           values ( \
             "1.09, 1.217, 1.555", \
             "1.123, 1.25, 1.588", \
-            "1.26, 1.387, 1.725" \
+            "1.26, 1.387, 1.726" \
           );
         }
         rise_transition (delay_3x3) {
@@ -945,7 +1057,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.1698, 0.2584, 0.6532", \
-            "0.1698, 0.2584, 0.6532", \
+            "0.1698, 0.2584, 0.6531", \
             "0.1683, 0.2571, 0.6528" \
           );
         }
@@ -962,7 +1074,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.09794, 0.1787, 0.4799", \
+            "0.09795, 0.1787, 0.4799", \
             "0.09797, 0.1787, 0.4799", \
             "0.09797, 0.1787, 0.4799" \
           );
@@ -997,8 +1109,8 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.2566, 0.2464, 0.2328", \
-            "0.2562, 0.246, 0.2324", \
+            "0.2566, 0.2464, 0.2329", \
+            "0.2562, 0.246, 0.2325", \
             "0.2508, 0.2407, 0.227" \
           );
         }
@@ -1007,7 +1119,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.224, 0.2197, 0.2172", \
-            "0.2239, 0.2197, 0.2172", \
+            "0.224, 0.2197, 0.2172", \
             "0.2236, 0.2193, 0.2174" \
           );
         }
@@ -1030,7 +1142,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           values ( \
             "0.01832, 0.01832, 0.01832", \
             "0.01823, 0.01823, 0.01823", \
-            "0.01816, 0.01816, 0.01816" \
+            "0.01817, 0.01817, 0.01817" \
           );
         }
       }
@@ -1050,9 +1162,9 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.2243, 0.22, 0.2175", \
+            "0.2243, 0.2201, 0.2176", \
             "0.2243, 0.22, 0.2176", \
-            "0.224, 0.2197, 0.2177" \
+            "0.224, 0.2197, 0.2178" \
           );
         }
       }

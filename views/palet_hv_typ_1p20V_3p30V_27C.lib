@@ -14,11 +14,11 @@
    palet_dhtap: extracted (palet.extract, Magic RC)
    palet_isohi_1: extracted (palet.extract, Magic RC)
    palet_isolo_1: extracted (palet.extract, Magic RC)
+   palet_lsdn_1: extracted (palet.extract, Magic RC)
    palet_lsup_1: extracted (palet.extract, Magic RC)
    palet_lsup_4: extracted (palet.extract, Magic RC)
    palet_lsupen_1: extracted (palet.extract, Magic RC)
    palet_vddhtie: extracted (palet.extract, Magic RC)
- Not in this file (no layout source yet): palet_lsdn_1.
 */
 library (palet_hv_typ_1p20V_3p30V_27C) {
   technology (cmos);
@@ -113,10 +113,10 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     /* netlist: extracted */
     area : 83.46;
     is_isolation_cell : true;
-    cell_leakage_power : 2.125;
+    cell_leakage_power : 2.126;
     leakage_power () {
       when : "!A&!EN";
-      value : 1.029;
+      value : 1.03;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -126,12 +126,12 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     }
     leakage_power () {
       when : "A&!EN";
-      value : 1.918;
+      value : 1.919;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
       when : "A&EN";
-      value : 2.8;
+      value : 2.801;
       related_pg_pin : "VDDH";
     }
     pg_pin (VDD) {
@@ -152,9 +152,9 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
       related_power_pin : "VDDH";
       related_ground_pin : "VSS";
       isolation_cell_data_pin : true;
-      capacitance : 0.007562;
-      rise_capacitance : 0.007559;
-      fall_capacitance : 0.007565;
+      capacitance : 0.00756;
+      rise_capacitance : 0.007557;
+      fall_capacitance : 0.007563;
       max_transition : 0.5;
     }
     pin (EN) {
@@ -162,9 +162,9 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
       related_power_pin : "VDDH";
       related_ground_pin : "VSS";
       isolation_cell_enable_pin : true;
-      capacitance : 0.004655;
-      rise_capacitance : 0.004652;
-      fall_capacitance : 0.004657;
+      capacitance : 0.004653;
+      rise_capacitance : 0.004651;
+      fall_capacitance : 0.004656;
       max_transition : 0.5;
     }
     pin (X) {
@@ -183,18 +183,18 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.09851, 0.1526, 0.3707", \
+            "0.0985, 0.1526, 0.3707", \
             "0.1181, 0.1714, 0.3896", \
-            "0.1564, 0.2127, 0.4309" \
+            "0.1563, 0.2127, 0.4309" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03423, 0.09932, 0.405", \
-            "0.03454, 0.09941, 0.4051", \
-            "0.04501, 0.1056, 0.4064" \
+            "0.03422, 0.0993, 0.4051", \
+            "0.03453, 0.09941, 0.405", \
+            "0.045, 0.1056, 0.4064" \
           );
         }
         cell_fall (delay_3x3) {
@@ -202,7 +202,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.1339, 0.1891, 0.371", \
-            "0.1543, 0.209, 0.3909", \
+            "0.1542, 0.2089, 0.3909", \
             "0.2611, 0.3173, 0.5028" \
           );
         }
@@ -210,9 +210,9 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03711, 0.08768, 0.3056", \
-            "0.03715, 0.08781, 0.3056", \
-            "0.04463, 0.09481, 0.3101" \
+            "0.0371, 0.08767, 0.3056", \
+            "0.03714, 0.0878, 0.3056", \
+            "0.04462, 0.09479, 0.3101" \
           );
         }
       }
@@ -225,18 +225,18 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.2311, 0.285, 0.5036", \
-            "0.2566, 0.3104, 0.5291", \
-            "0.3753, 0.429, 0.6474" \
+            "0.2311, 0.2849, 0.5036", \
+            "0.2565, 0.3104, 0.529", \
+            "0.3752, 0.429, 0.6474" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03757, 0.1012, 0.4057", \
-            "0.03758, 0.1013, 0.4057", \
-            "0.03811, 0.1015, 0.4057" \
+            "0.03756, 0.1012, 0.4056", \
+            "0.03757, 0.1013, 0.4057", \
+            "0.0381, 0.1015, 0.4057" \
           );
         }
         cell_fall (delay_3x3) {
@@ -244,17 +244,17 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.2314, 0.2864, 0.4683", \
-            "0.2508, 0.3058, 0.4877", \
-            "0.3042, 0.3593, 0.5413" \
+            "0.2507, 0.3057, 0.4877", \
+            "0.3042, 0.3592, 0.5413" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03753, 0.08798, 0.3057", \
-            "0.03752, 0.08801, 0.3057", \
-            "0.03852, 0.0888, 0.3059" \
+            "0.03752, 0.08799, 0.3057", \
+            "0.03751, 0.088, 0.3057", \
+            "0.03851, 0.0888, 0.3059" \
           );
         }
       }
@@ -265,18 +265,18 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03163, 0.03434, 0.03667", \
-            "0.03222, 0.03401, 0.03653", \
-            "0.06619, 0.06436, 0.06468" \
+            "0.03162, 0.03432, 0.03666", \
+            "0.03221, 0.034, 0.03652", \
+            "0.06618, 0.06435, 0.06467" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.1182, 0.1186, 0.1196", \
-            "0.118, 0.1178, 0.119", \
-            "0.1542, 0.1512, 0.1503" \
+            "0.1182, 0.1185, 0.1196", \
+            "0.1179, 0.1178, 0.1189", \
+            "0.1542, 0.1512, 0.1502" \
           );
         }
       }
@@ -287,7 +287,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.1571, 0.1575, 0.1595", \
+            "0.1571, 0.1575, 0.1594", \
             "0.1567, 0.157, 0.159", \
             "0.1806, 0.1805, 0.1822" \
           );
@@ -296,9 +296,9 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.1324, 0.1324, 0.1335", \
+            "0.1324, 0.1324, 0.1334", \
             "0.1328, 0.1327, 0.1338", \
-            "0.1552, 0.1546, 0.1555" \
+            "0.1552, 0.1546, 0.1554" \
           );
         }
       }
@@ -321,12 +321,12 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     }
     leakage_power () {
       when : "A&!EN";
-      value : 1.573;
+      value : 1.574;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
       when : "A&EN";
-      value : 2.052;
+      value : 2.053;
       related_pg_pin : "VDDH";
     }
     pg_pin (VDD) {
@@ -347,9 +347,9 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
       related_power_pin : "VDDH";
       related_ground_pin : "VSS";
       isolation_cell_data_pin : true;
-      capacitance : 0.006059;
-      rise_capacitance : 0.006054;
-      fall_capacitance : 0.006064;
+      capacitance : 0.006058;
+      rise_capacitance : 0.006053;
+      fall_capacitance : 0.006063;
       max_transition : 0.5;
     }
     pin (EN) {
@@ -357,9 +357,9 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
       related_power_pin : "VDDH";
       related_ground_pin : "VSS";
       isolation_cell_enable_pin : true;
-      capacitance : 0.005935;
-      rise_capacitance : 0.005945;
-      fall_capacitance : 0.005924;
+      capacitance : 0.005933;
+      rise_capacitance : 0.005943;
+      fall_capacitance : 0.005922;
       max_transition : 0.5;
     }
     pin (X) {
@@ -378,25 +378,25 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.09888, 0.156, 0.3751", \
+            "0.09887, 0.156, 0.3751", \
             "0.1157, 0.1719, 0.391", \
-            "0.137, 0.1956, 0.4166" \
+            "0.137, 0.1956, 0.4165" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03717, 0.1022, 0.4063", \
+            "0.03716, 0.1022, 0.4063", \
             "0.03755, 0.1025, 0.4063", \
-            "0.04631, 0.1092, 0.4095" \
+            "0.0463, 0.1092, 0.4095" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.1289, 0.1802, 0.3568", \
+            "0.1289, 0.1802, 0.3567", \
             "0.1528, 0.2036, 0.3802", \
             "0.278, 0.3319, 0.5098" \
           );
@@ -405,8 +405,8 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03431, 0.08163, 0.3017", \
-            "0.0345, 0.08175, 0.3017", \
+            "0.0343, 0.08162, 0.3017", \
+            "0.03449, 0.08174, 0.3017", \
             "0.04366, 0.08982, 0.3037" \
           );
         }
@@ -429,9 +429,9 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03724, 0.1022, 0.4063", \
-            "0.03761, 0.1024, 0.4063", \
-            "0.04728, 0.1103, 0.4082" \
+            "0.03723, 0.1022, 0.4063", \
+            "0.0376, 0.1024, 0.4063", \
+            "0.04727, 0.1103, 0.4082" \
           );
         }
         cell_fall (delay_3x3) {
@@ -447,9 +447,9 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03915, 0.08504, 0.3024", \
+            "0.03914, 0.08504, 0.3024", \
             "0.03916, 0.0851, 0.3024", \
-            "0.04732, 0.09246, 0.3038" \
+            "0.04732, 0.09245, 0.3037" \
           );
         }
       }
@@ -460,9 +460,9 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.03986, 0.04194, 0.04419", \
-            "0.04133, 0.04237, 0.04461", \
-            "0.07302, 0.0707, 0.07048" \
+            "0.03985, 0.04193, 0.04418", \
+            "0.04132, 0.04236, 0.0446", \
+            "0.07301, 0.07069, 0.07047" \
           );
         }
         fall_power (energy_3x3) {
@@ -470,7 +470,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.09871, 0.09953, 0.1009", \
-            "0.09719, 0.09753, 0.09903", \
+            "0.09719, 0.09752, 0.09903", \
             "0.1283, 0.1254, 0.1248" \
           );
         }
@@ -482,9 +482,9 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.04043, 0.04254, 0.04468", \
-            "0.04018, 0.04143, 0.04364", \
-            "0.07043, 0.06818, 0.06813" \
+            "0.04042, 0.04253, 0.04467", \
+            "0.04017, 0.04141, 0.04363", \
+            "0.07042, 0.06817, 0.06812" \
           );
         }
         fall_power (energy_3x3) {
@@ -494,6 +494,118 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
             "0.121, 0.1203, 0.1209", \
             "0.1204, 0.1194, 0.1201", \
             "0.1525, 0.1488, 0.1472" \
+          );
+        }
+      }
+    }
+  }
+  cell (palet_lsdn_1) {
+    /* netlist: extracted */
+    area : 54.43;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    input_voltage_range (3, 3.6);
+    output_voltage_range (1.08, 1.32);
+    cell_leakage_power : 39.41;
+    leakage_power () {
+      when : "!A";
+      value : 54.8;
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      when : "A";
+      value : 24.02;
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+      std_cell_main_rail : true; /* the middle rail of the double-height row */
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      input_signal_level : "VDDH"; /* no VDDH pin: the input swings to VDDH */
+      level_shifter_data_pin : true;
+      input_voltage_range (3, 3.6);
+      capacitance : 0.006407;
+      rise_capacitance : 0.006393;
+      fall_capacitance : 0.006421;
+      max_transition : 0.5;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "A";
+      power_down_function : "!VDD + VSS";
+      output_voltage_range (1.08, 1.32);
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.05101, 0.09112, 0.2575", \
+            "0.05527, 0.1001, 0.2674", \
+            "-0.03742, 0.0097, 0.1831" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.0202, 0.07267, 0.3131", \
+            "0.02401, 0.07601, 0.3131", \
+            "0.03108, 0.08038, 0.3216" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.2559, 0.3141, 0.4855", \
+            "0.2815, 0.3395, 0.5105", \
+            "0.5585, 0.6165, 0.7874" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.04445, 0.0898, 0.2955", \
+            "0.04445, 0.08979, 0.2955", \
+            "0.04435, 0.08987, 0.2955" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "-0.007099, -0.006834, -0.006882", \
+            "-0.007593, -0.007335, -0.007237", \
+            "-0.008205, -0.008072, -0.007886" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.001, 0.01, 0.05");
+          values ( \
+            "0.02022, 0.02039, 0.02068", \
+            "0.01911, 0.01926, 0.01949", \
+            "0.01858, 0.01872, 0.01893" \
           );
         }
       }
@@ -514,7 +626,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     }
     leakage_power () {
       when : "!A";
-      value : 3.2;
+      value : 3.199;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -548,7 +660,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
       input_voltage_range (1.08, 1.32);
       capacitance : 0.01275;
       rise_capacitance : 0.01274;
-      fall_capacitance : 0.01276;
+      fall_capacitance : 0.01275;
       max_transition : 0.5;
     }
     pin (X) {
@@ -568,7 +680,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.2784, 0.3486, 0.5643", \
-            "0.3206, 0.3907, 0.6064", \
+            "0.3207, 0.3908, 0.6064", \
             "0.5647, 0.634, 0.8489" \
           );
         }
@@ -578,16 +690,16 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           values ( \
             "0.07767, 0.134, 0.4098", \
             "0.07739, 0.1337, 0.4098", \
-            "0.07575, 0.1323, 0.4097" \
+            "0.07576, 0.1323, 0.4097" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.5198, 0.5853, 0.7808", \
+            "0.5198, 0.5854, 0.7808", \
             "0.5431, 0.6085, 0.8038", \
-            "0.6705, 0.7359, 0.931" \
+            "0.6706, 0.7359, 0.931" \
           );
         }
         fall_transition (delay_3x3) {
@@ -609,7 +721,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           values ( \
             "-0.001255, -0.001254, -0.001254", \
             "-0.001417, -0.001417, -0.001417", \
-            "-0.001184, -0.001184, -0.001183" \
+            "-0.001184, -0.001184, -0.001184" \
           );
         }
         fall_power (energy_3x3) {
@@ -638,9 +750,9 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.2371, 0.2317, 0.2285", \
-            "0.2291, 0.2234, 0.2202", \
-            "0.2288, 0.2232, 0.2197" \
+            "0.2372, 0.2317, 0.2285", \
+            "0.2291, 0.2235, 0.2202", \
+            "0.2288, 0.2232, 0.2198" \
           );
         }
       }
@@ -653,7 +765,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 39.24;
+    cell_leakage_power : 39.23;
     leakage_power () {
       when : "!A";
       value : 23.87;
@@ -661,7 +773,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     }
     leakage_power () {
       when : "!A";
-      value : 7.238;
+      value : 7.228;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -671,7 +783,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     }
     leakage_power () {
       when : "A";
-      value : 4.538;
+      value : 4.541;
       related_pg_pin : "VDDH";
     }
     pg_pin (VDD) {
@@ -723,27 +835,27 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.04288, 0.06047, 0.1311", \
-            "0.04292, 0.06061, 0.1311", \
-            "0.04298, 0.06056, 0.1311" \
+            "0.04287, 0.06047, 0.1311", \
+            "0.0429, 0.0606, 0.131", \
+            "0.04297, 0.06055, 0.1311" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.5513, 0.5726, 0.637", \
-            "0.5756, 0.5969, 0.6613", \
-            "0.7014, 0.7228, 0.7872" \
+            "0.5512, 0.5726, 0.6369", \
+            "0.5755, 0.5969, 0.6613", \
+            "0.7013, 0.7227, 0.7871" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.04337, 0.06007, 0.1155", \
+            "0.04337, 0.06008, 0.1155", \
             "0.04322, 0.06006, 0.1154", \
-            "0.04324, 0.05991, 0.1154" \
+            "0.04323, 0.05991, 0.1154" \
           );
         }
       }
@@ -763,7 +875,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.01839, 0.01839, 0.01839", \
+            "0.01838, 0.01838, 0.01838", \
             "0.01832, 0.01832, 0.01832", \
             "0.01878, 0.01878, 0.01878" \
           );
@@ -776,7 +888,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.439, 0.4245, 0.4103", \
+            "0.439, 0.4244, 0.4103", \
             "0.4395, 0.4249, 0.4108", \
             "0.47, 0.4554, 0.4413" \
           );
@@ -785,7 +897,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.4665, 0.4532, 0.4333", \
+            "0.4665, 0.4531, 0.4333", \
             "0.4551, 0.4417, 0.4221", \
             "0.4516, 0.4383, 0.4189" \
           );
@@ -808,7 +920,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     }
     leakage_power () {
       when : "!A&!EN";
-      value : 3.197;
+      value : 3.196;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -818,7 +930,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     }
     leakage_power () {
       when : "!A&EN";
-      value : 3.197;
+      value : 3.195;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -828,7 +940,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     }
     leakage_power () {
       when : "A&!EN";
-      value : 3.197;
+      value : 3.196;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -893,8 +1005,8 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.4802, 0.5523, 0.7684", \
-            "0.511, 0.583, 0.7992", \
+            "0.4802, 0.5523, 0.7685", \
+            "0.511, 0.5831, 0.7992", \
             "0.639, 0.7106, 0.9267" \
           );
         }
@@ -902,8 +1014,8 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.08203, 0.1389, 0.4108", \
-            "0.08192, 0.1387, 0.4108", \
+            "0.08202, 0.1389, 0.4108", \
+            "0.08193, 0.1387, 0.4108", \
             "0.08077, 0.1377, 0.4106" \
           );
         }
@@ -912,8 +1024,8 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.5467, 0.6124, 0.8083", \
-            "0.5809, 0.6466, 0.8424", \
-            "0.7318, 0.7974, 0.9933" \
+            "0.581, 0.6466, 0.8425", \
+            "0.7318, 0.7975, 0.9933" \
           );
         }
         fall_transition (delay_3x3) {
@@ -921,8 +1033,8 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.06335, 0.1167, 0.3232", \
-            "0.06335, 0.1167, 0.3232", \
-            "0.06335, 0.1167, 0.3232" \
+            "0.06336, 0.1167, 0.3232", \
+            "0.06336, 0.1167, 0.3232" \
           );
         }
       }
@@ -935,9 +1047,9 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.4849, 0.5571, 0.7732", \
-            "0.5149, 0.587, 0.8031", \
-            "0.6339, 0.7055, 0.9216" \
+            "0.485, 0.5571, 0.7732", \
+            "0.5149, 0.587, 0.8032", \
+            "0.6339, 0.7056, 0.9217" \
           );
         }
         rise_transition (delay_3x3) {
@@ -945,7 +1057,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.08201, 0.1389, 0.4108", \
-            "0.08194, 0.1388, 0.4108", \
+            "0.08193, 0.1388, 0.4108", \
             "0.08097, 0.1379, 0.4107" \
           );
         }
@@ -953,8 +1065,8 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.5543, 0.6199, 0.8158", \
-            "0.589, 0.6547, 0.8505", \
+            "0.5543, 0.62, 0.8159", \
+            "0.5891, 0.6547, 0.8506", \
             "0.7434, 0.809, 1.005" \
           );
         }
@@ -963,8 +1075,8 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.0634, 0.1167, 0.3232", \
-            "0.06342, 0.1167, 0.3232", \
-            "0.06342, 0.1167, 0.3232" \
+            "0.06341, 0.1167, 0.3232", \
+            "0.06343, 0.1167, 0.3232" \
           );
         }
       }
@@ -1006,7 +1118,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.2351, 0.2295, 0.2261", \
+            "0.2352, 0.2295, 0.2261", \
             "0.235, 0.2294, 0.226", \
             "0.2392, 0.2336, 0.2301" \
           );
@@ -1042,15 +1154,15 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "0.2483, 0.2394, 0.2314", \
-            "0.2479, 0.239, 0.2311", \
-            "0.2435, 0.2349, 0.2271" \
+            "0.2479, 0.2391, 0.2311", \
+            "0.2435, 0.2349, 0.2272" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.001, 0.01, 0.05");
           values ( \
-            "0.2354, 0.2298, 0.2264", \
+            "0.2355, 0.2298, 0.2264", \
             "0.2354, 0.2297, 0.2263", \
             "0.2389, 0.2333, 0.2298" \
           );
