@@ -134,7 +134,16 @@ def test_multi_supply_attributes(corner, built_cells):
             for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 _, _, rows = L.table(t, tab)
                 assert len(rows) == len(L.SLEWS) and all(len(r) == len(L.LOADS) for r in rows)
-                assert all(v > 0 for r in rows for v in r), (cell, inp, tab)
+                if tab.startswith("cell_"):
+                    # a delay may be negative only by less than half the input ramp: the
+                    # output may switch before a slow 3.3 V input reaches its 50 % point
+                    # (palet_lsdn_1's VDD-side threshold is far below VDDH/2), never before
+                    # the input starts to move
+                    from palet.charz import nldm
+                    assert all(v > -nldm.ramp_time(sl) * 1e9 / 2 for sl, r in zip(L.SLEWS, rows)
+                               for v in r), (cell, inp, tab)
+                else:
+                    assert all(v > 0 for r in rows for v in r), (cell, inp, tab)
             pgs = sorted(ip.attr("related_pg_pin")[0] for ip in x.sub("internal_power")
                          if ip.attr("related_pin") == [inp])
             assert pgs == sorted(s.power), (cell, inp)
