@@ -87,6 +87,23 @@ def macro_text(gds: Path, info: dict) -> str:
                 if poly.inside(db.Point(d.x, d.y)):
                     pins2.setdefault(it.shape().text.string, db.Region()).insert(poly)
     m2 = m2 - m2pin
+    # a signal pin is also the Metal2 of its net that a Via1 joins to the pin's Metal1
+    # (e.g. palet_fstspcdet_1's CLK and D buses): a router may land a Via2 on it, and a
+    # wire of the same net may cross it (as OBS, both were shorts)
+    v1 = db.Region(c.begin_shapes_rec(ly.layer(*r.layer("Via1"))))
+    m2 = m2.merged()
+    for pn in sorted(pins):
+        if pn in ("VDD", "VSS", "VDDH"):
+            continue
+        grow = m2.interacting(v1.interacting(pins[pn]))
+        while True:     # Metal2 -> Via1 -> Metal1 of the same pin -> Metal2 ...
+            more = m2.interacting(v1.interacting(m1.interacting(grow) & pins[pn]))
+            if (more - grow).is_empty():
+                break
+            grow = grow + more
+        if not grow.is_empty():
+            pins2.setdefault(pn, db.Region()).insert(grow)
+            m2 = m2 - grow
     order = sorted(set(pins) | set(pins2), key=lambda n: (n in ("VDD", "VSS", "VDDH"), n))
     for pn in order:
         if pn in ("VDD", "VDDH"):
