@@ -81,6 +81,11 @@ def _record(item, passed: bool):
 def pytest_runtest_makereport(item, call):
     outcome = yield
     rep = outcome.get_result()
+    # nothing is skipped silently: a test skipped for a missing tool or file fails, with the reason
+    if rep.skipped and not hasattr(rep, "wasxfail"):
+        reason = rep.longrepr[2] if isinstance(rep.longrepr, tuple) else str(rep.longrepr)
+        rep.outcome = "failed"
+        rep.longrepr = f"not run (a skip is a failure here): {reason}"
     if rep.when == "call" or (rep.when == "setup" and not rep.passed):
         _record(item, rep.passed)
 
@@ -116,3 +121,4 @@ def pytest_terminal_summary(terminalreporter):
         pass
     terminalreporter.write_sep("=", "PALET summary")
     terminalreporter.write_line(text)
+

@@ -25,6 +25,11 @@ On a fresh machine (IHP SG13G2 0.3.0 under `$PDK_ROOT`, `$PYTHON_EXE` = a Python
 | `palet/lef.py` | LEF writer (from the GDS) and the LEF pin-access checker |
 | `palet/charz/` | ngspice benches for the DET flops (functional, clock-to-Q, setup/hold, power, leakage) |
 | `palet/hvbench.py` | ngspice benches for the 3.3 V cells |
+| `palet/liberty.py`, `palet/hvliberty.py` | Liberty writers (1.2 V cells; 3.3 V multi-supply cells) and the Liberty comparison |
+| `palet/detreport.py`, `palet/shifters_report.py` | reports/det_flops.md, reports/shifters.md |
+| `palet/tiler.py`, `palet/bank_sim.py` | the 16x8 capture bank and its extracted transient |
+| `palet/block.py`, `flow/` | OpenROAD block flow with PALET's tap columns and rail check |
+| `palet/xor.py`, `palet/pictures.py`, `palet/datasheet.py` | kit XOR, cell pictures, docs/cells.md |
 | `cells/<cell>/` | one stick file and one hand-written Hdl21 schematic per cell |
 | `views/` | committed views: `palet.lef`, Verilog models |
 | `tests/` | pytest, numbered from rules and compiler up to sign-off; `tests/cases/` holds the project's own test inputs |
@@ -78,7 +83,12 @@ DET flops have rising_edge/falling_edge arcs and setup/hold per edge, and are do
 Liberty comparison: numbers equal within 1 % relative or 1e-5 absolute (`palet.liberty.compare_liberty`), because
 ngspice's time-step control moves the fourth digit; groups, attributes and strings exactly.
 
-Reports: `reports/det_flops.md` (`make det-report`), `reports/shifters.md` (`make shifters-report`); `make reports` does both.
+Reports: `reports/det_flops.md` (`make det-report`: the six DET flops and the kit's sg13g2_dfrbp_1, extracted from the kit GDS at
+run time, Fig. 14 check, clock-to-Q, setup/hold, power at 10/25/50 % activity with the paper's driver subtraction, PDP,
+energy per bit at equal data rate, leakage at tt and ss, the paper's Table 1 as context; about 207 CPU-minutes, `J=N`
+ngspice at once) and `reports/shifters.md` (`make shifters-report`, not committed yet); `make reports` does both.
+
+In `make test` nothing is skipped: a test skipped for a missing tool or file counts as failed (tests/conftest.py).
 
 ## More make targets
 
