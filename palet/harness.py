@@ -148,7 +148,8 @@ def abutment_gds(cell: str) -> tuple[Path, str]:
     each row kit cell | cell | tap | cell | cell mirrored in X | tap | cell | kit cell.
     Double height: the same sequence in a double-height slot (single-height cells
     stacked), between a mirrored single-height row below and an upright one above,
-    each of kit cell | tap | palet cells | tap | kit cell."""
+    each of kit cell | tap | palet cells | tap | kit cell; beside it the cell above a
+    copy of itself mirrored in Y (bottom to bottom, as in a flow's MX double row)."""
     name = f"{cell}__abut"
     ly = db.Layout()
     ly.dbu = 0.001
@@ -180,6 +181,14 @@ def abutment_gds(cell: str) -> tuple[Path, str]:
             row = [kit, tap] + others + [tap] + others + [kit]
             for cc in row:
                 x += _place(top, cc, x, y, mirror_y=flip)
+            width = max(width, x)
+        # to the right: the cell upright in the slot above a copy mirrored in Y (double
+        # rows alternate R0 / MX in a flow, so two cells meet bottom to bottom), taps beside
+        x0 = (int(width / t.site_w) + 10) * t.site_w     # NW.b1 from the slot's last NWell
+        for y, flip in ((y0, False), (y0 - t.dh_h, True)):
+            x = x0 + _stack(top, tap, x0, y)
+            x += _place(top, c, x, y, mirror_y=flip)
+            _stack(top, tap, x, y)
             fill = _import_cell(ly, gds_path("palet_fill_1"), "palet_fill_1") if gds_path("palet_fill_1").exists() else None
             while fill is not None and x + 0.48 <= width + 1e-9 and False:
                 x += _place(top, fill, x, y, mirror_y=flip)

@@ -716,6 +716,12 @@ def _double_height_wells(B, st, W, H, info):
                 or tgo.right > round((W - r.TGO_b) / DBU):
             B.err(blk.line, f"rule TGO.b cannot be met: ThickGateOx of block {blk.name} comes closer than {r.TGO_b} "
                             f"to the rails' tie strips or the cell sides")
+        # TGO.e: two cells that meet at an edge (a mirrored double-height row puts two
+        # cells bottom to bottom) keep their ThickGateOx TGO.e apart: TGO.e / 2 each
+        half_e = round(r.TGO_e / 2 / DBU)
+        if min(tgo.bottom, H / DBU - tgo.top, tgo.left, W / DBU - tgo.right) < half_e:
+            B.err(blk.line, f"rule TGO.e cannot be met: ThickGateOx of block {blk.name} comes closer than "
+                            f"TGO.e / 2 = {r.TGO_e / 2} to a cell edge (a neighbour's would be closer than {r.TGO_e})")
 
 
 def _is_tie(B, bx):

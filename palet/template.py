@@ -124,7 +124,7 @@ def _build(key) -> Template:
         edge_m1=_up(r.M1_b / 2, grid),
         nwell_ext=_up(max(r.NW_c - edge_act, r.NW_e), grid),   # P+ Activ at the side; a tie strip at the side
         psd_ext=_up(r.pSD_c - edge_act, grid),
-        n_bot_hv=_up(tie_half + r.TGO_b + max(r.TGO_a, r.TGO_c), grid),
+        n_bot_hv=_up(max(tie_half + r.TGO_b, r.TGO_e / 2) + max(r.TGO_a, r.TGO_c), grid),
         hv_well_edge=_up(_up(max(r.NW_c - edge_act, r.NW_e), grid) + r.NW_b1, grid),
         vddh_w=rail_w,
     )
@@ -162,7 +162,7 @@ def markdown() -> str:
         ("Metal2 from any cell edge", _up(r.Mn_b / 2, t.grid), f"M2.b {r.Mn_b} / 2"),
         ("max NMOS / PMOS width (1.2 V rows)", f"{round(t.n_top_max - t.n_bot, 3)} / {round(t.p_top - t.p_bot_min, 3)}", "between the rails' ties and the well edge"),
         ("contact-to-gate slot pitch (L = 0.13)", t.slot_half_pitch(0.13), f"Cnt.a/2 + Cnt.f {r.Cnt_f} + L/2"),
-        ("thick-oxide NMOS Activ bottom", t.n_bot_hv, f"tie {t.tie_half} + TGO.b {r.TGO_b} + max(TGO.a {r.TGO_a}, TGO.c {r.TGO_c})"),
+        ("thick-oxide NMOS Activ bottom", t.n_bot_hv, f"max(tie {t.tie_half} + TGO.b {r.TGO_b}, TGO.e {r.TGO_e} / 2: cells mirrored bottom to bottom) + max(TGO.a {r.TGO_a}, TGO.c {r.TGO_c})"),
         ("3.3 V NWell from the cell sides", t.hv_well_edge, f"NW.b1 {r.NW_b1} + the 1.2 V NWell overhang {t.nwell_ext}"),
         ("3.3 V NWell around PMOS / VDDH ties", r.NW_c1, "NW.c1 / NW.e1"),
         ("ThickGateOx around Activ / gates", f"{r.TGO_a} / {r.TGO_c}", "TGO.a / TGO.c"),

@@ -24,7 +24,7 @@ Every value is read or derived at run time; the right column names the rule or f
 | Metal2 from any cell edge | 0.105 | M2.b 0.21 / 2 |
 | max NMOS / PMOS width (1.2 V rows) | 0.96 / 1.24 | between the rails' ties and the well edge |
 | contact-to-gate slot pitch (L = 0.13) | 0.255 | Cnt.a/2 + Cnt.f 0.11 + L/2 |
-| thick-oxide NMOS Activ bottom | 0.76 | tie 0.15 + TGO.b 0.27 + max(TGO.a 0.27, TGO.c 0.34) |
+| thick-oxide NMOS Activ bottom | 0.77 | max(tie 0.15 + TGO.b 0.27, TGO.e 0.86 / 2: cells mirrored bottom to bottom) + max(TGO.a 0.27, TGO.c 0.34) |
 | 3.3 V NWell from the cell sides | 2.04 | NW.b1 1.8 + the 1.2 V NWell overhang 0.24 |
 | 3.3 V NWell around PMOS / VDDH ties | 0.62 | NW.c1 / NW.e1 |
 | ThickGateOx around Activ / gates | 0.27 / 0.34 | TGO.a / TGO.c |
