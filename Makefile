@@ -57,7 +57,7 @@ pex: build
 
 # OpenROAD block flow (palet/block.py, flow/block.tcl): route flow/designs/<name>.v,
 # merge, kit DRC + LVS -> build/block/<name>/ (summary.json)
-BLOCKS ?= palet_rowcells
+BLOCKS ?= palet_rowcells palet_bank
 .PHONY: block
 block: build
 	@for b in $(BLOCKS); do $(PY) -m palet.block $$b || exit 1; done

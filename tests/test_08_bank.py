@@ -6,12 +6,16 @@
 * committed views equal to what the tiler writes; block LEF pins on the boundary
   and on the routing grid;
 * one clock, never inverted, reaches every flop;
+* the bank's hand netlist (flow/designs/palet_bank.v, written by the tiler) placed by
+  OpenROAD on rows made with initialize_floorplan -additional_sites, the PALET rail
+  check after placement, detailed routing with zero violations, the merged GDS
+  (DEF + cell GDS) kit-DRC clean and LVS-matched against the netlist;
 * the Magic-extracted slice at tt and ss: words written on rising and on falling
   clock edges are read back through the enable up-shifters at full 3.3 V swing and
   equal what views/palet_bank.v (Icarus Verilog) gives for the same stimulus; with
   OE low the outputs are held at 0 (isolation).
 
-The tool runs (2 DRC, 2 LVS, 2 ngspice) are independent and run in parallel in one
+The tool runs (2 DRC, 2 LVS, 2 ngspice, the OpenROAD block) are independent and run in parallel in one
 fixture, so the file costs about the slowest of them (the ss transient).
 """
 import json
@@ -21,7 +25,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from palet import bank_sim, harness, signoff, tiler
+from palet import bank_sim, block, harness, signoff, tiler
 
 pytestmark = pytest.mark.slow
 CELLS = (tiler.TAP, tiler.TINV, tiler.INV, tiler.BUF, tiler.LSUP, tiler.FLOP)
@@ -63,6 +67,8 @@ def runs(bank):
             "lvs_slice": lambda: signoff.run_lvs(small["lvs_gds"], small["lvs_cdl"], small["name"],
                                                  tiler.OUT / "lvs_slice"),
         }
+        # the same bank as a hand netlist placed and routed by OpenROAD (flow/block.tcl)
+        jobs["block"] = lambda: block.run("palet_bank")
         for c in ("tt", "ss"):
             jobs[f"sim_{c}"] = (lambda c=c: bank_sim.run(c, keep=tiler.OUT / f"sim_{small['name']}_{c}",
                                                          timeout=2400))
@@ -77,8 +83,8 @@ def runs(bank):
     out["seconds"] = round(time.perf_counter() - t0, 1)
     for c in ("tt", "ss"):
         (tiler.OUT / f"sim_{small['name']}_{c}.json").write_text(json.dumps(out[f"sim_{c}"], indent=1))
-    secs = {k: (v["sim_s"] if isinstance(v, dict) else round(v.seconds, 1))
-            for k, v in out.items() if k.startswith(("drc", "lvs", "sim"))}
+    secs = {k: (v["sim_s"] if k.startswith("sim") else v["seconds"] if k == "block" else round(v.seconds, 1))
+            for k, v in out.items() if k.startswith(("drc", "lvs", "sim", "block"))}
     print(json.dumps({"seconds": out["seconds"], **secs}))
     return out
 
@@ -183,3 +189,23 @@ def test_extracted_transient(runs, corner):
     assert reads[-1]["expected"] == 0 and any(row["expected"] for row in reads[:-1])
     bad = [row for row in reads if not (row["ok"] and row["full_swing"])]
     assert not bad, bad
+
+
+def test_openroad_bank_routed_clean(runs):
+    b = runs["block"]
+    print(block.report(b))
+    assert b["openroad_rc"] == 0, f"see {b['out']}/openroad.log"
+    assert b["drt_violations_per_iter"], "no [INFO DRT-0199] line in the log"
+    assert b["drt_violations"] == 0, b["drt_violations_per_iter"]
+
+
+def test_openroad_bank_rail_check(runs):
+    r = runs["block"]["rail"]
+    assert r["checked"] == tiler.BITS and r["failed"] == 0, r["lines"]
+    assert runs["block"]["vddh"]["passed"], runs["block"]["vddh"]["lines"]
+
+
+def test_openroad_bank_merged_gds_signoff(runs):
+    b = runs["block"]
+    assert b["drc"]["clean"], b["drc"]["violations"]
+    assert b["lvs"]["match"], "\n".join(b["lvs"]["mismatches"][:30])
