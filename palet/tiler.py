@@ -9,7 +9,8 @@ Everything is abutment plus wiring drawn here with klayout.db:
 * per row: tap | inv_1 (WEB = !WE) | buf_2 (CLK buffer) | 8 x bit | ... with a tap
   after every bit (tap pitch 62 sites at most, <= 81);
   bit = tinv_1 (write) | tinv_1 (hold) | FLOP | inv_1 | tinv_1 (read);
-* right: a column of 8 double-height palet_lsup_1 (rows 2k, 2k+1), taps on both sides;
+* right: a column of 8 double-height palet_lsupen_1 (rows 2k, 2k+1; EN = the bank's OE),
+  taps on both sides;
 * wiring: WBL[b], RBL[b], CLK trunk vertical on Metal2 at the pins' on-grid x;
   word lines and intra-bit nets horizontal on Metal3 tracks (pitch 0.42), reached from
   Metal1 pins by a Via1 + Metal2 pad + Via2 stack fitted clear of the cells' Metal2;
@@ -40,8 +41,8 @@ BUILD = ROOT / "build"
 OUT = BUILD / "bank"
 NAME = "palet_bank"
 
-# The flop of every bit.  palet_fstspcdet_1 is the intended cell; switch here when
-# cells/palet_fstspcdet_1/palet_fstspcdet_1.stick builds (same ports D, CLK, Q).
+# The flop of every bit (ports D, CLK, Q): the FS-TSPC DET flop.  Its CLK pin needs the
+# wide-pad fallback of fit_stack (docs/bank.md).
 FLOP = "palet_fstspcdet_1"
 
 WORDS, BITS = 16, 8
