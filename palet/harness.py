@@ -147,9 +147,9 @@ def abutment_gds(cell: str) -> tuple[Path, str]:
     """Single height: two rows sharing the VDD rail (second row mirrored in Y); in
     each row kit cell | cell | tap | cell | cell mirrored in X | tap | cell | kit cell.
     Double height: the same sequence in a double-height slot (single-height cells
-    stacked), a second double-height slot stacked on it (the cell upright, mirrored
-    upside down and rotated), between a mirrored single-height row below and an
-    upright one above, each of kit cell | tap | palet cells | tap | kit cell."""
+    stacked), between a mirrored single-height row below and an upright one above,
+    each of kit cell | tap | palet cells | tap | kit cell; beside it the cell above a
+    copy of itself mirrored in Y (bottom to bottom, as in a flow's MX double row)."""
     name = f"{cell}__abut"
     ly = db.Layout()
     ly.dbu = 0.001
@@ -174,24 +174,21 @@ def abutment_gds(cell: str) -> tuple[Path, str]:
             else:
                 x += _stack(top, cc, x, y0)
         width = x
-        # a second double-height slot stacked on the first (sharing its top VSS rail), the
-        # cell upright, mirrored upside down and rotated, shifted so that its islands
-        # (ThickGateOx, 3.3 V NWell) face the first slot's only in part (TGO.e, NW.b1)
-        y1 = y0 + t.dh_h
-        x = 0.0
-        for cc, mode in ((kit, None), (tap, None), (c, "my"), (c, "r180"), (tap, None), (c, ""), (kit, None)):
-            if mode is None:
-                x += _stack(top, cc, x, y1)
-            else:
-                x += _place(top, cc, x, y1, mirror_x=(mode == "r180"), mirror_y=(mode in ("my", "r180")))
-        width = max(width, x)
         others = [_import_cell(ly, gds_path(n), n) for n in ("palet_inv_1", "palet_buf_1", "palet_tiehi")
                   if gds_path(n).exists()]
-        for y, flip in ((0.0, True), (y1 + t.dh_h, False)):
+        for y, flip in ((0.0, True), (y0 + t.dh_h, False)):
             x = 0.0
             row = [kit, tap] + others + [tap] + others + [kit]
             for cc in row:
                 x += _place(top, cc, x, y, mirror_y=flip)
+            width = max(width, x)
+        # to the right: the cell upright in the slot above a copy mirrored in Y (double
+        # rows alternate R0 / MX in a flow, so two cells meet bottom to bottom), taps beside
+        x0 = (int(width / t.site_w) + 10) * t.site_w     # NW.b1 from the slot's last NWell
+        for y, flip in ((y0, False), (y0 - t.dh_h, True)):
+            x = x0 + _stack(top, tap, x0, y)
+            x += _place(top, c, x, y, mirror_y=flip)
+            _stack(top, tap, x, y)
             fill = _import_cell(ly, gds_path("palet_fill_1"), "palet_fill_1") if gds_path("palet_fill_1").exists() else None
             while fill is not None and x + 0.48 <= width + 1e-9 and False:
                 x += _place(top, fill, x, y, mirror_y=flip)
