@@ -24,7 +24,7 @@ import sys
 import tempfile
 import time
 from pathlib import Path
-from typing import Dict, List, Optional
+from typing import Dict, List, Optional, Tuple
 
 from palet import hvbench as B
 from palet import hvliberty as H
@@ -40,6 +40,7 @@ MINVDD_HALF = 20e-9         # ... and asks for a full swing within 20 ns per edg
 MINVDD_TSTEP = 20e-12       # pass/fail only: a coarser time step than the delay runs' 5 ps
 # the supply range's four corners (VDD, VDDH): where the worst swing and delay sit
 GRID = [(v, vh) for v in (min(B.VDD_SET), max(B.VDD_SET)) for vh in (min(B.VDDH_SET), max(B.VDDH_SET))]
+ISO_HOLDS = (("vdd_float", 1e9), ("vdd_float", 1e6), ("a_toggle", 1e9), ("a_float", 1e9))
 REL_TOL = 0.02
 ABS_TOL = 0.01
 
@@ -93,17 +94,27 @@ def _jobs(cells: List[str], nets: Dict[str, L.Netlist]) -> list:
                 for vh in B.VDDH_SET:
                     jobs.append(((c, corner, "truth", vh), B.iso_truth,
                                  dict(spice_file=sp, cell=c, corner=corner, vddh=vh, load=LOAD)))
+                jobs.append(((c, corner, "dc"), _iso_dc, dict(spice=sp, cell=c, corner=corner)))
                 for inp, inv, _ in s.arcs:
                     for d in ("rise", "fall"):
                         jobs.append(((c, corner, "arc", inp, d), _iso_arc,
                                      dict(spice=sp, cell=c, corner=corner, inp=inp, inv=inv,
                                           d=d)))
-                for mode, rv in (("vdd_float", 1e12), ("vdd_float", 1e6), ("a_toggle", 1e12),
-                                 ("a_float", 1e12)):
+                for mode, rv in ISO_HOLDS:
                     jobs.append(((c, corner, "hold", mode, rv), B.iso_hold,
                                  dict(spice_file=sp, cell=c, up_spice=up.path, corner=corner,
                                       vddh=vddh, vdd=vdd, load=LOAD, mode=mode, r_vdd=rv)))
     return jobs
+
+
+def _iso_dc(spice, cell, corner):
+    """Static I(VDDH) [A] per (A, EN) state from DC operating points."""
+    from palet.charz import nldm
+    kw = H.leak_kwargs(cell, corner, spice)
+    ins = kw.pop("inputs")
+    vddh = H.rails(corner)["VDDH"]
+    return {dict(zip(ins, k))["A"] * 2 + dict(zip(ins, k))["EN"]: d["VDDH"] / vddh
+            for k, d in nldm.dc_leakage(spice, cell, corner, ins, **kw).items()}
 
 
 def _iso_arc(spice, cell, corner, inp, inv, d):
@@ -156,12 +167,7 @@ def render(cells, nets, res) -> str:
         for c in ups:
             for corner, (vdd, vddh) in CORNERS.items():
                 r = res[(c, corner, "nom")]
-                o.append(f"| {c} | {corner} | {_fmt(max(r['vx_lo'], r['vx_lo2']), 1e3)} | "
-                         f"{_fmt(r['vx_hi'])} ({vddh}) | {_fmt(r['tplh'], 1e12)} | "
-                         f"{_fmt(r['tphl'], 1e12)} | {_fmt(r['i_vdd_lo'], 1e12)} / "
-                         f"{_fmt(r['i_vdd_hi'], 1e12)} | {_fmt(r['i_vddh_lo'], 1e12)} / "
-                         f"{_fmt(r['i_vddh_hi'], 1e12)} | "
-                         f"{_fmt(res[(c, corner, 'minvdd')])} |")
+                o.append(_nom_cols(c, corner, r) + f" {_fmt(res[(c, corner, 'minvdd')])} |")
         o += ["", "Over the supply range: the four corners of VDD 1.08-1.32 V x VDDH 3.0-3.6 V:", "",
               "| cell | corner | all switch | worst X high [% of VDDH] | worst X low [mV] | "
               "max tPLH [ps] | max tPHL [ps] | max static current [pA] |",
@@ -195,10 +201,7 @@ def render(cells, nets, res) -> str:
         for c in downs:
             for corner, (vdd, vddh) in CORNERS.items():
                 r = res[(c, corner, "nom")]
-                o.append(f"| {c} | {corner} | {_fmt(max(r['vx_lo'], r['vx_lo2']), 1e3)} | "
-                         f"{_fmt(r['vx_hi'])} ({vdd}) | {_fmt(r['tplh'], 1e12)} | "
-                         f"{_fmt(r['tphl'], 1e12)} | {_fmt(r['i_vdd_lo'], 1e12)} / "
-                         f"{_fmt(r['i_vdd_hi'], 1e12)} | {_fmt(r['i_va_hi'], 1e12)} |")
+                o.append(_nom_cols(c, corner, r))
         o += ["", "| cell | corner | all switch | worst X high [% of VDD] | worst X low [mV] | "
               "max tPLH [ps] | max tPHL [ps] | max static current [pA] |",
               "|---|---|---|---|---|---|---|---|"]
@@ -208,27 +211,33 @@ def render(cells, nets, res) -> str:
     if isos:
         o += ["", "## Isolation clamps (VDDH domain; EN = 0 clamps X)", "",
               "Truth table: hvbench.iso_truth walks (A, EN) through all four states twice, VDD "
-              "at 1.2 V; X low / high are the worst levels over the states that should give 0 / 1, "
-              "static I(VDDH) the largest over the states with X = 0 / X = 1.  Delays: "
+              "at 1.2 V; X low / high are the worst levels over the states that should give 0 / 1.  "
+              "Static I(VDDH): DC operating points (palet.charz.nldm.dc_leakage), the largest "
+              "over the states with X = 0 / X = 1; the next column is the largest VDDH current "
+              "the transient still shows 9-10 ns after an input change (settling of internal "
+              "nodes, not a DC path).  Delays: "
               f"palet.charz.nldm.comb_arc, {ISO_SLEW * 1e9:g} ns 20-80 % input, 50 % -> 50 %, "
               "other input at its non-controlling value.", "",
               "| cell | corner | X low [mV] | X high [V] (VDDH) | A->X rise / fall [ps] | "
-              "EN->X rise / fall [ps] | I(VDDH) X=0 / X=1 [pA] | truth at VDDH 3.0 / 3.3 / 3.6 |",
-              "|---|---|---|---|---|---|---|---|"]
+              "EN->X rise / fall [ps] | static I(VDDH) X=0 / X=1 [pA] | max I(VDDH) 9-10 ns after a change [pA] | "
+              "truth at VDDH 3.0 / 3.3 / 3.6 |",
+              "|---|---|---|---|---|---|---|---|---|"]
         for c in isos:
             for corner, (vdd, vddh) in CORNERS.items():
                 r = res[(c, corner, "truth", vddh)]
                 want = [B.ISO_FUNC[c](a, en) for a, en in r["states"]]
                 lo = max(x for x, w in zip(r["x"], want) if not w)
                 hi = min(x for x, w in zip(r["x"], want) if w)
-                i0 = max(i for i, w in zip(r["ih"], want) if not w)
-                i1 = max(i for i, w in zip(r["ih"], want) if w)
+                dc = res[(c, corner, "dc")]        # (A, EN) as A * 2 + EN -> I(VDDH)
+                i0 = max(dc[2 * a + en] for a, en in r["states"] if not B.ISO_FUNC[c](a, en))
+                i1 = max(dc[2 * a + en] for a, en in r["states"] if B.ISO_FUNC[c](a, en))
+                itr = max(r["ih"])
                 arcs = {inp: " / ".join(_fmt(res[(c, corner, "arc", inp, d)], 1e12)
                                         for d in ("rise", "fall")) for inp in ("A", "EN")}
                 truth = " / ".join("pass" if res[(c, corner, "truth", vh)]["ok"] else "FAIL"
                                    for vh in B.VDDH_SET)
                 o.append(f"| {c} | {corner} | {_fmt(lo, 1e3)} | {_fmt(hi)} ({vddh}) | "
-                         f"{arcs['A']} | {arcs['EN']} | {_fmt(i0, 1e12)} / {_fmt(i1, 1e12)} | {truth} |")
+                         f"{arcs['A']} | {arcs['EN']} | {_fmt(i0, 1e12)} / {_fmt(i1, 1e12)} | {_fmt(itr, 1e12)} | {truth} |")
         o += ["", "### Hold with EN low", "",
               "hvbench.iso_hold, EN falls at 10 ns; X is watched from 15 ns to 300 ns.  "
               "VDD floating: A comes from a palet_lsup_1 whose VDD source (and its own input) is "
@@ -236,23 +245,13 @@ def render(cells, nets, res) -> str:
               "(1 GOhm: VDD stays near its value; 1 MOhm: VDD decays through every "
               "intermediate level).  A toggling: 0 <-> VDDH every 5 ns.  A floating: 1 GOhm to "
               "VDDH and to ground.", "",
-              "| cell | corner | condition | clamp | X min / max [mV from clamp rail] | VDD at 300 ns [V] | "
-              "A at 300 ns [V] | I(VDDH) at 300 ns [pA] | pass |",
+              "| cell | corner | condition | clamp [V] | X min / max [V] | VDD at 300 ns [V] | "
+              "A at 300 ns [V] | I(VDDH), mean 290-300 ns [pA] | pass |",
               "|---|---|---|---|---|---|---|---|---|"]
         for c in isos:
-            clamp = B.ISO_CLAMP[c]
-            for corner, (vdd, vddh) in CORNERS.items():
-                for mode, rv in (("vdd_float", 1e12), ("vdd_float", 1e6), ("a_toggle", 1e12),
-                                 ("a_float", 1e12)):
-                    r = res[(c, corner, "hold", mode, rv)]
-                    ref = vddh if clamp else 0.0
-                    cond = {"vdd_float": f"VDD floating, R(VDD) {rv:.0e}",
-                            "a_toggle": "A toggling", "a_float": "A floating"}[mode]
-                    vdd_end = _fmt(r["vdd_end"]) if mode == "vdd_float" else f"{vdd} (held)"
-                    o.append(f"| {c} | {corner} | {cond} | {clamp} | "
-                             f"{_fmt(r['x_min'] - ref, 1e3)} / {_fmt(r['x_max'] - ref, 1e3)} | "
-                             f"{vdd_end} | {_fmt(r['va_end'])} | {_fmt(r['i_vddh_end'], 1e12)} | "
-                             f"{'yes' if r['ok'] else 'NO'} |")
+            for corner in CORNERS:
+                for mode, rv in ISO_HOLDS:
+                    o.append(_hold_row(c, corner, mode, rv, res[(c, corner, "hold", mode, rv)]))
     phys = [c for c in H.hv_cells() if H.HV_SPECS[c].kind == "phys"]
     if phys:
         o += ["", "Cells without logic (" + ", ".join(phys) + ") have no devices; their DC test "
@@ -261,6 +260,50 @@ def render(cells, nets, res) -> str:
     if missing:
         o += ["", "Not measured (no layout source yet): " + ", ".join(missing) + "."]
     return "\n".join(o) + "\n"
+
+
+def _nom_cols(c, corner, r) -> str:
+    """Row start of a shifter at its corner's nominal supplies: cell, corner and
+    the columns the one nominal bench run gives (swing, delays, static currents)."""
+    vdd, vddh = CORNERS[corner]
+    last = (f"{_fmt(r['i_vddh_lo'], 1e12)} / {_fmt(r['i_vddh_hi'], 1e12)}"
+            if H.HV_SPECS[c].kind == "LH" else _fmt(r["i_va_hi"], 1e12))
+    return (f"| {c} | {corner} | {_fmt(max(r['vx_lo'], r['vx_lo2']), 1e3)} | "
+            f"{_fmt(r['vx_hi'])} ({vddh if H.HV_SPECS[c].kind == 'LH' else vdd}) | "
+            f"{_fmt(r['tplh'], 1e12)} | {_fmt(r['tphl'], 1e12)} | "
+            f"{_fmt(r['i_vdd_lo'], 1e12)} / {_fmt(r['i_vdd_hi'], 1e12)} | {last} |")
+
+
+def _hold_row(c, corner, mode, rv, r) -> str:
+    vdd, vddh = CORNERS[corner]
+    cond = {"vdd_float": f"VDD floating, R(VDD) {rv:.0e}",
+            "a_toggle": "A toggling", "a_float": "A floating"}[mode]
+    vdd_end = _fmt(r["vdd_end"]) if mode == "vdd_float" else f"{vdd} (held)"
+    cur = "n/a (A toggles)" if mode == "a_toggle" else _fmt(r["i_vddh_end"], 1e12)
+    return (f"| {c} | {corner} | {cond} | {B.ISO_CLAMP[c] * vddh} | "
+            f"{_fmt(r['x_min'])} / {_fmt(r['x_max'])} | {vdd_end} | {_fmt(r['va_end'])} | "
+            f"{cur} | {'yes' if r['ok'] else 'NO'} |")
+
+
+def spot_check(cell: str, corner: str, report: str) -> Tuple[str, List[str]]:
+    """Re-run one bench of `cell` at `corner` and compare what it gives with
+    the committed report's row: a shifter's nominal run (swing, delays,
+    static currents), an isolation cell's hold with VDD floating (1 GOhm).
+    Returns (the regenerated row text, differences)."""
+    s = H.HV_SPECS[cell]
+    net = L.netlist_for(cell)
+    key, fn, kw = next(j for j in _jobs([cell], {cell: net, "palet_lsup_1": L.netlist_for("palet_lsup_1")})
+                       if j[0][1] == corner and j[0][2] == ("hold" if s.kind == "iso" else "nom")
+                       and (s.kind != "iso" or j[0][3:] == ("vdd_float", 1e9)))
+    r = fn(**kw)
+    row = _hold_row(cell, corner, *key[3:], r) if s.kind == "iso" else _nom_cols(cell, corner, r)
+    n = row.count("|")
+    head = row.split(" | ")[:3] if s.kind == "iso" else row.split(" | ")[:2]
+    lines = [ln for ln in report.splitlines() if ln.split(" | ")[:len(head)] == head]
+    if not lines:
+        return row, [f"no row starting {' | '.join(head)} in the report"]
+    committed = "|".join(lines[0].split("|")[:n]) + "|"
+    return row, compare_reports(committed, row)
 
 
 def _pct(x):

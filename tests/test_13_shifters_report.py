@@ -1,6 +1,7 @@
 """reports/shifters.md (palet.shifters_report): the committed report covers every
-3.3 V logic cell with a layout, shows no failed measurement, and equals a fresh
-regeneration within the stated tolerance (compare_reports)."""
+3.3 V logic cell with a layout, shows no failed measurement, and one re-simulated
+row per cell equals the committed one within the stated tolerance (compare_reports)."""
+import random
 import time
 
 import pytest
@@ -36,10 +37,17 @@ def test_compare_reports_catches_a_changed_number():
 
 
 @pytest.mark.slow
-def test_committed_report_regenerates(tmp_path):
+@pytest.mark.parametrize("cell", sorted(c for c, s in H.HV_SPECS.items() if s.kind != "phys"))
+def test_report_row_regenerates(cell):
+    """One row per cell (corner drawn with a generator seeded by the cell name)
+    re-simulated and compared with the committed report (compare_reports'
+    tolerance).  The whole report: `make check-reports` (about 17 CPU-minutes,
+    too long for every CI run)."""
+    if cell not in H.hv_cells():
+        assert f"| {cell} |" not in _report(), f"{cell} has no layout source but is reported"
+        return
+    corner = random.Random("palet-shifters-" + cell).choice(sorted(R.CORNERS))
     t0 = time.time()
-    out = tmp_path / "shifters.md"
-    wall = R.write(out)
-    print(f"report benches {wall:.0f} s (total {time.time() - t0:.0f} s)")
-    diffs = R.compare_reports(_report(), out.read_text())
-    assert not diffs, "\n".join(diffs[:30])
+    row, diffs = R.spot_check(cell, corner, _report())
+    print(f"{cell} {corner} ({time.time() - t0:.1f} s): {row}")
+    assert not diffs, "\n".join(diffs)
