@@ -86,7 +86,7 @@ ngspice's time-step control moves the fourth digit; groups, attributes and strin
 Reports: `reports/det_flops.md` (`make det-report`: the six DET flops and the kit's sg13g2_dfrbp_1, extracted from the kit GDS at
 run time, Fig. 14 check, clock-to-Q, setup/hold, power at 10/25/50 % activity with the paper's driver subtraction, PDP,
 energy per bit at equal data rate, leakage at tt and ss, the paper's Table 1 as context; about 207 CPU-minutes, `J=N`
-ngspice at once) and `reports/shifters.md` (`make shifters-report`, not committed yet); `make reports` does both.
+ngspice at once) and `reports/shifters.md` (`make shifters-report`: swing, delay, static current, lowest VDD, isolation hold at tt and ss after extraction; CI re-simulates one row per cell); `make reports` does both.
 
 In `make test` nothing is skipped: a test skipped for a missing tool or file counts as failed (tests/conftest.py).
 
