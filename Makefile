@@ -56,11 +56,14 @@ pex: build
 	$(PY) -m palet.extract -j $(NPROC)
 
 # OpenROAD block flow (palet/block.py, flow/block.tcl): route flow/designs/<name>.v,
-# merge, kit DRC + LVS -> build/block/<name>/ (summary.json)
+# merge, kit DRC + LVS -> build/block/<name>/ (summary.json); then OpenSTA at tt
+# and ss with both clock edges on the routed netlist + OpenRCX SPEF (palet/sta.py)
 BLOCKS ?= palet_allcells palet_bank
-.PHONY: block
+.PHONY: block sta
 block: build
-	@for b in $(BLOCKS); do $(PY) -m palet.block $$b || exit 1; done
+	@for b in $(BLOCKS); do $(PY) -m palet.block $$b || exit 1; $(PY) -m palet.sta $$b || exit 1; done
+sta:
+	@for b in $(BLOCKS); do $(PY) -m palet.sta $$b || exit 1; done
 
 # Liberty views (palet.liberty): characterise with ngspice and write views/palet_{typ,slow,fast}_*.lib
 .PHONY: lib

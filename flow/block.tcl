@@ -10,6 +10,7 @@
 #   PALET_DIE / PALET_CORE   "x0 y0 x1 y1" in um
 #   PALET_TAP_PITCH_SITES  tap column pitch in sites (docs/template.md)
 #   PALET_FILLERS     filler masters
+#   PALET_RCX_RULES   OpenRCX rules: if set, the routed nets' SPEF is written
 #   PALET_STOP_AFTER  "railcheck" to stop after placement + rail check
 #   PALET_DENSITY     first global placement density to try (default 0.5)
 #   PALET_DRT_END_ITER  last detailed-routing iteration (default 64; diagnosis only)
@@ -152,6 +153,14 @@ set nrail [palet_rail_check VSS VDD]
 write_def $out/${design}.def
 write_db  $out/${design}.odb
 write_verilog $out/${design}_final.v
+# parasitics of the routed nets for OpenSTA (palet/sta.py): the kit's OpenRCX
+# rules (libs.tech/librelane/openrcx), one nominal corner
+set rcx [env_or PALET_RCX_RULES ""]
+if {$rcx ne ""} {
+    define_process_corner -ext_model_index 0 nom
+    extract_parasitics -ext_model_file $rcx
+    write_spef $out/${design}.spef
+}
 if {$nrail != 0} {
     puts "PALET-FLOW: rail check FAILED after filler placement"
     exit 1

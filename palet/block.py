@@ -50,6 +50,7 @@ FLOW = ROOT / "flow"
 BUILD = ROOT / "build"
 PALET_LEF = ROOT / "views" / "palet.lef"
 PALET_LIB = ROOT / "views" / "palet_typ_1p20V_27C.lib"
+PALET_HV_LIB = ROOT / "views" / "palet_hv_typ_1p20V_3p30V_27C.lib"
 KIT = "ihp-sg13g2"
 SUPPLIES = ("VDD", "VSS")
 FILLERS = ("palet_fill_4", "palet_fill_2", "palet_fill_1")
@@ -92,6 +93,14 @@ def kit_gds() -> Path:
 
 def kit_cdl() -> Path:
     return pdk_dir() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+
+
+def rcx_rules() -> Path:
+    """The kit's OpenRCX rules (what LibreLane uses for this kit)."""
+    p = pdk_dir() / "libs.tech/librelane/openrcx/IHP_rcx_patterns.rules"
+    if not p.is_file():
+        raise BlockError(f"{p} missing: the kit under PDK_ROOT has no OpenRCX rules")
+    return p
 
 
 def kit_lib() -> Path:
@@ -439,6 +448,8 @@ def run(name: str, out: Optional[Path] = None, lef: Optional[Path] = None,
     libs = []
     if PALET_LIB.is_file():
         libs.append(PALET_LIB)
+        if PALET_HV_LIB.is_file():
+            libs.append(PALET_HV_LIB)
         if uses_kit:
             libs.append(kit_lib())
     res: dict = dict(design=name, out=str(out), die=die, core=core, lef=str(palet_lef),
@@ -448,7 +459,8 @@ def run(name: str, out: Optional[Path] = None, lef: Optional[Path] = None,
                PALET_TECH_LEF=str(tech_lef()), PALET_LEFS=" ".join(map(str, lefs)),
                PALET_LIBS=" ".join(map(str, libs)), PALET_DIE=die, PALET_CORE=core,
                PALET_TAP_PITCH_SITES=str(tv["tap_pitch_sites"]),
-               PALET_FILLERS=" ".join(FILLERS), PALET_STOP_AFTER=stop_after)
+               PALET_FILLERS=" ".join(FILLERS), PALET_STOP_AFTER=stop_after,
+               PALET_RCX_RULES=str(rcx_rules()))
     t = time.monotonic()
     rc, log = run_openroad(env, out / "openroad.log")
     res["openroad_rc"] = rc
@@ -484,7 +496,9 @@ def run(name: str, out: Optional[Path] = None, lef: Optional[Path] = None,
     res["lvs_cdl"] = str(cdl)
     if signoff:
         from . import signoff as so
-        d = so.run_drc(gds, name, out / "drc")
+        # the kit deck in deep mode crashed KLayout 0.30.8 (signal 11) on the
+        # hierarchical routed bank in CI; it reads the flat copy (same shapes)
+        d = so.run_drc(flat_copy(gds, name), name, out / "drc")
         res["drc"] = dict(clean=d.clean, total=d.total, violations=d.violations, seconds=round(d.seconds, 1))
         l = so.run_lvs(gds, cdl, name, out / "lvs")
         res["lvs"] = dict(match=l.match, mismatches=l.mismatches, seconds=round(l.seconds, 1))
@@ -493,6 +507,24 @@ def run(name: str, out: Optional[Path] = None, lef: Optional[Path] = None,
     res["seconds"] = round(time.monotonic() - t0, 1)
     _save(out, res)
     return res
+
+
+def flat_copy(gds: Path, top: str) -> Path:
+    """<gds>_flat.gds: the top cell flattened, only it kept (written atomically)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise BlockError(f"{gds}: no top cell {top}")
+    cell.flatten(-1, True)
+    for c in [c for c in ly.each_cell() if c.cell_index() != cell.cell_index()]:
+        ly.delete_cell(c.cell_index())
+    dst = Path(gds).with_name(Path(gds).stem + "_flat.gds")
+    tmp = dst.with_suffix(".tmp.gds")
+    ly.write(str(tmp))
+    tmp.replace(dst)
+    return dst
 
 
 def run_fault(name: str, kind: str) -> dict:

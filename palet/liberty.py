@@ -68,11 +68,13 @@ COMB = {  # cell -> (input, output, inverting)
     "palet_inv_1": ("A", "Y", True), "palet_inv_2": ("A", "Y", True),
     "palet_buf_1": ("A", "Y", False), "palet_buf_2": ("A", "Y", False),
 }
+# three-state: cell -> (data input, enable (1 = drive), output, inverting)
+TRISTATE = {"palet_tinv_1": ("A", "E", "Y", True)}
 TIES = {"palet_tiehi": ("H", "1"), "palet_tielo": ("L", "0")}
 PHYS = ["palet_tap", "palet_fill_1", "palet_fill_2", "palet_fill_4", "palet_decap_4"]
 DET = ["palet_fstspcdet_1", "palet_fstspcdet_2", "palet_sdet_1", "palet_sdet_2",
        "palet_tspcsdet_1", "palet_tspcsdet_2"]
-CELLS = sorted(list(COMB) + list(TIES) + PHYS + DET)
+CELLS = sorted(list(COMB) + list(TRISTATE) + list(TIES) + PHYS + DET)
 
 CON_CASES = [(kind, edge, v) for kind in ("setup", "hold") for edge in ("rise", "fall")
              for v in (1, 0)]
@@ -147,12 +149,16 @@ def _has_devices(spice: Path, cell: str) -> bool:
     return False
 
 
+def _call_kw(fn, args, kw):
+    return fn(*args, **kw)
+
+
 # --------------------------------------------------------------------------
 # characterisation jobs
 # --------------------------------------------------------------------------
 def _jobs(cells: Sequence[str], corner: str, nets: Dict[str, Netlist]) -> list:
     """(cost estimate, key, label, fn, args); key = (cell, corner, what...)."""
-    from palet.charz import bench, nldm
+    from palet.charz import bench, nldm, tristate
     from palet.charz.sim import Dut
 
     jobs = []
@@ -163,6 +169,15 @@ def _jobs(cells: Sequence[str], corner: str, nets: Dict[str, Netlist]) -> list:
             jobs.append((2, (c, corner, "comb"), "NLDM tables", nldm.comb_tables,
                          (sp, c, i, o, inv, corner, SLEWS, LOADS)))
             jobs.append((1, (c, corner, "leak"), "leakage", nldm.dc_leakage, (sp, c, corner, [i])))
+        elif c in TRISTATE:
+            i, e, o, inv = TRISTATE[c]
+            vdd = LIBS[corner][2]
+            jobs.append((2, (c, corner, "comb"), f"NLDM tables {i}->{o} ({e}=1)", _call_kw,
+                         (nldm.comb_tables, (sp, c, i, o, inv, corner, SLEWS, LOADS),
+                          dict(ties={e: vdd}))))
+            jobs.append((2, (c, corner, "enable"), f"NLDM tables {e}->{o} (three-state enable)",
+                         tristate.enable_tables, (sp, c, e, o, i, inv, corner, SLEWS, LOADS)))
+            jobs.append((1, (c, corner, "leak"), "leakage", nldm.dc_leakage, (sp, c, corner, [i, e])))
         elif c in TIES or c in PHYS:
             if _has_devices(sp, c):
                 jobs.append((1, (c, corner, "leak"), "leakage", nldm.dc_leakage, (sp, c, corner, [])))
@@ -183,6 +198,17 @@ def _jobs(cells: Sequence[str], corner: str, nets: Dict[str, Netlist]) -> list:
 CACHE = BUILD / "liberty" / "cache"
 
 
+def _stable(a):
+    """repr-stable form of a job argument: functions by name, not address."""
+    if callable(a):
+        return f"{a.__module__}.{a.__qualname__}"
+    if isinstance(a, (tuple, list)):
+        return type(a)(_stable(x) for x in a)
+    if isinstance(a, dict):
+        return {k: _stable(v) for k, v in a.items()}
+    return a
+
+
 def _cache_file(key, fn, args, nets: Dict[str, Netlist]) -> Path:
     """Result cache entry: hashed from the job key, arguments, the netlist
     text and the bench sources, so any change re-simulates."""
@@ -190,10 +216,12 @@ def _cache_file(key, fn, args, nets: Dict[str, Netlist]) -> Path:
     from palet.charz import bench, nldm, sim
     h = hashlib.sha1()
     h.update(repr((key, fn.__module__, fn.__name__)).encode())
-    h.update(repr([a for a in args if not isinstance(a, (Path,))]).encode())
+    h.update(repr([_stable(a) for a in args if not isinstance(a, (Path,))]).encode())
     h.update(nets[key[0]].path.read_bytes())
     for m in (nldm, bench, sim):
         h.update(Path(m.__file__).read_bytes())
+    if fn.__module__ not in (nldm.__name__, bench.__name__, sim.__name__, __name__):
+        h.update(Path(sys.modules[fn.__module__].__file__).read_bytes())
     return CACHE / f"{key[0]}_{key[1]}_{h.hexdigest()[:20]}.pkl"
 
 
@@ -424,34 +452,17 @@ def write_cell(w: W, cell: str, corner: str, res: dict, net: Netlist):
         w(f"cell_leakage_power : {_pw(sum(lk.values()) / len(lk))};")
         _leakage_groups(w, {_leak_when([(inp, k[0])]): v for k, v in sorted(lk.items())})
         _pg(w)
-        w.open(f"pin ({inp})")
-        w("direction : input;")
-        _related_pg(w)
-        cap = (t["cap_rise"] + t["cap_fall"]) / 2
-        w(f"capacitance : {_pf(cap)};")
-        w(f"rise_capacitance : {_pf(t['cap_rise'])};")
-        w(f"fall_capacitance : {_pf(t['cap_fall'])};")
-        w(f"max_transition : {_ns(SLEWS[-1])};")
-        w.close()
+        _input_pin(w, inp, t["cap_rise"], t["cap_fall"])
         w.open(f"pin ({out})")
         w("direction : output;")
         _related_pg(w)
         w(f'function : "{"!" if inv else ""}{inp}";')
         w(f"max_capacitance : {_pf(LOADS[-1])};")
-        w.open("timing ()")
-        w(f'related_pin : "{inp}";')
-        w(f"timing_sense : {'negative_unate' if inv else 'positive_unate'};")
-        w("timing_type : combinational;")
-        for d in ("rise", "fall"):
-            w.table(f"cell_{d}", "delay_3x3", t[d]["delay"], _ns, SLEWS, LOADS)
-            w.table(f"{d}_transition", "delay_3x3", t[d]["transition"], _ns, SLEWS, LOADS)
+        _timing(w, inp, "negative_unate" if inv else "positive_unate", "combinational", t)
+        _internal_power(w, inp, t)
         w.close()
-        w.open("internal_power ()")
-        w(f'related_pin : "{inp}";')
-        for d in ("rise", "fall"):
-            w.table(f"{d}_power", "energy_3x3", t[d]["energy"], _pj, SLEWS, LOADS)
-        w.close()
-        w.close()
+    elif cell in TRISTATE:
+        _write_tristate(w, cell, corner, res)
     elif cell in TIES:
         pin, fn = TIES[cell]
         lk = res.get((cell, corner, "leak"), {(): 0.0})
@@ -468,6 +479,61 @@ def write_cell(w: W, cell: str, corner: str, res: dict, net: Netlist):
         _pg(w)
     elif cell in DET:
         _write_det(w, cell, corner, res)
+    w.close()
+
+
+def _input_pin(w: W, pin: str, cap_rise: float, cap_fall: float):
+    w.open(f"pin ({pin})")
+    w("direction : input;")
+    _related_pg(w)
+    w(f"capacitance : {_pf((cap_rise + cap_fall) / 2)};")
+    w(f"rise_capacitance : {_pf(cap_rise)};")
+    w(f"fall_capacitance : {_pf(cap_fall)};")
+    w(f"max_transition : {_ns(SLEWS[-1])};")
+    w.close()
+
+
+def _write_tristate(w: W, cell: str, corner: str, res: dict):
+    """Data arc (enable held at 1) and the three-state enable arc; no disable
+    arc (palet.charz.nldm.enable_tables says why)."""
+    inp, en, out, inv = TRISTATE[cell]
+    t = res[(cell, corner, "comb")]
+    te = res[(cell, corner, "enable")]
+    lk = res[(cell, corner, "leak")]
+    w(f"cell_leakage_power : {_pw(sum(lk.values()) / len(lk))};")
+    _leakage_groups(w, {_leak_when([(inp, k[0]), (en, k[1])]): v for k, v in sorted(lk.items())})
+    _pg(w)
+    _input_pin(w, inp, t["cap_rise"], t["cap_fall"])
+    _input_pin(w, en, te["cap_rise"], te["cap_fall"])
+    w.open(f"pin ({out})")
+    w("direction : output;")
+    _related_pg(w)
+    w(f'function : "{"!" if inv else ""}{inp}";')
+    w(f'three_state : "!{en}";')
+    w(f"max_capacitance : {_pf(LOADS[-1])};")
+    _timing(w, inp, "negative_unate" if inv else "positive_unate", "combinational", t)
+    _timing(w, en, "positive_unate", "three_state_enable", te)
+    _internal_power(w, inp, t)
+    w.close()
+
+
+def _timing(w: W, related: str, sense: str, ttype: str, t: dict):
+    """A timing group with delay and transition tables for both output directions."""
+    w.open("timing ()")
+    w(f'related_pin : "{related}";')
+    w(f"timing_sense : {sense};")
+    w(f"timing_type : {ttype};")
+    for d in ("rise", "fall"):
+        w.table(f"cell_{d}", "delay_3x3", t[d]["delay"], _ns, SLEWS, LOADS)
+        w.table(f"{d}_transition", "delay_3x3", t[d]["transition"], _ns, SLEWS, LOADS)
+    w.close()
+
+
+def _internal_power(w: W, related: str, t: dict):
+    w.open("internal_power ()")
+    w(f'related_pin : "{related}";')
+    for d in ("rise", "fall"):
+        w.table(f"{d}_power", "energy_3x3", t[d]["energy"], _pj, SLEWS, LOADS)
     w.close()
 
 

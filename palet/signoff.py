@@ -172,6 +172,11 @@ def parse_lyrdb(report: Path) -> Dict[str, int]:
     return dict(sorted(counts.items()))
 
 
+def _klayout_crashed(log: Path) -> bool:
+    text = _tail(log, 40)
+    return "exit status 11" in text or "exit status -11" in text or "Segmentation fault" in text
+
+
 def run_drc(gds, topcell: str, run_dir) -> DrcResult:
     script = kit_script(DRC_REL)
     py = python_exe()
@@ -187,6 +192,15 @@ def run_drc(gds, topcell: str, run_dir) -> DrcResult:
     ]
     rc, secs = _run(cmd, run_dir, "palet_drc.log")
     reports = sorted(run_dir.glob("*_full.lyrdb"))
+    if not reports and _klayout_crashed(run_dir / "palet_drc.log"):
+        # KLayout 0.30.8 segfaults now and then inside the kit deck (signal 11,
+        # no report written): a tool crash, not a verdict, so run it once more;
+        # the first log is kept beside the second
+        (run_dir / "palet_drc.log").replace(run_dir / "palet_drc_crashed.log")
+        print(f"palet.signoff: KLayout crashed in DRC of {topcell}; running it again", file=sys.stderr)
+        rc, secs2 = _run(cmd, run_dir, "palet_drc.log")
+        secs += secs2
+        reports = sorted(run_dir.glob("*_full.lyrdb"))
     if len(reports) != 1:
         raise SignoffRunError(
             f"DRC of {topcell} (exit {rc}) left {len(reports)} *_full.lyrdb in {run_dir}; "

@@ -123,6 +123,12 @@ def pick_arc(cell: str):
                         "table": rng.choice(["cell_rise", "cell_fall", "rise_transition",
                                              "fall_transition"]),
                         "i": rng.randrange(len(L.SLEWS)), "j": rng.randrange(len(L.LOADS))}
+    if cell in L.TRISTATE:
+        inp, en, out, _ = L.TRISTATE[cell]
+        return corner, {"kind": "tristate", "pin": out, "related": inp, "ttype": "combinational",
+                        "table": rng.choice(["cell_rise", "cell_fall", "rise_transition",
+                                             "fall_transition"]),
+                        "i": rng.randrange(len(L.SLEWS)), "j": rng.randrange(len(L.LOADS))}
     if cell in L.DET:
         return corner, {"kind": "det", "pin": "Q", "related": "CLK",
                         "ttype": rng.choice(["rising_edge", "falling_edge"]),
@@ -156,6 +162,10 @@ def simulate(cell, corner, arc):
     if arc["kind"] == "comb":
         inp, out, inv = L.COMB[cell]
         return nldm.comb_arc(n.path, cell, inp, out, inv, corner, slew, load, d)[what]
+    if arc["kind"] == "tristate":      # data arc with the output enabled
+        inp, en, out, inv = L.TRISTATE[cell]
+        return nldm.comb_arc(n.path, cell, inp, out, inv, corner, slew, load, d,
+                             ties={en: nldm.vdd_of(corner)})[what]
     edge = "rise" if arc["ttype"] == "rising_edge" else "fall"
     return nldm.flop_arc(n.path, cell, corner, slew, load, edge, d)[what]
 
@@ -164,7 +174,7 @@ def within(sim, lib_v, tol=TOL):
     return abs(lib_v - sim) <= tol * abs(sim)
 
 
-ARC_CELLS = sorted(list(L.COMB) + L.DET + list(L.TIES) + ["palet_decap_4"])
+ARC_CELLS = sorted(list(L.COMB) + list(L.TRISTATE) + L.DET + list(L.TIES) + ["palet_decap_4"])
 
 
 @pytest.mark.slow
@@ -174,6 +184,26 @@ def test_arc_resimulated(cell):
     lib = L.parse_liberty(_lib(corner).read_text())
     v = lib_value(lib, cell, arc)
     s = simulate(cell, corner, arc)
+    assert within(s, v), f"{cell} {corner} {arc}: Liberty {v:.4g}, ngspice {s:.4g}"
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("cell", sorted(L.TRISTATE))
+def test_three_state_enable_arc_resimulated(cell):
+    """The enable arc (output leaving high impedance) at one seeded point,
+    re-simulated alone (one slew, one load) against its table."""
+    from palet.charz import tristate
+    inp, en, out, inv = L.TRISTATE[cell]
+    rng = random.Random("palet-enable-" + cell)
+    corner, i, j = rng.choice(CORNERS), rng.randrange(len(L.SLEWS)), rng.randrange(len(L.LOADS))
+    d = rng.choice(["rise", "fall"])
+    lib = L.parse_liberty(_lib(corner).read_text())
+    arc = {"kind": "enable", "pin": out, "related": en, "ttype": "three_state_enable",
+           "table": f"cell_{d}", "i": i, "j": j}
+    v = lib_value(lib, cell, arc)
+    n = _netlist(corner, cell)
+    r = tristate.enable_tables(n.path, cell, en, out, inp, inv, corner, [L.SLEWS[i]], [L.LOADS[j]])
+    s = r[d]["delay"][0][0]
     assert within(s, v), f"{cell} {corner} {arc}: Liberty {v:.4g}, ngspice {s:.4g}"
 
 

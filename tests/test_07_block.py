@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from palet import block
+from palet import block, sta
 
 DESIGN = "palet_allcells"
 pytestmark = [pytest.mark.slow, pytest.mark.routed(DESIGN)]
@@ -51,9 +51,22 @@ def test_zero_drt_violations(flow):
     assert flow["drt_violations"] == 0, flow["drt_violations_per_iter"]
 
 
+def _double_height_instances(def_path, only=None):
+    """Instances of double-height masters in a DEF, counted from the LEF sizes
+    independently of the rail check (which must check each of them)."""
+    macros = block.lef_macros(block.PALET_LEF)
+    row_h = block.template_values()["row_h"]
+    text = block.Path(def_path).read_text()
+    masters = re.findall(r"^\s*-\s+\S+\s+(\S+)\s+\+", text, re.M)
+    return [m for m in masters if m in macros and macros[m]["h"] > 1.5 * row_h
+            and (only is None or m == only)]
+
+
 def test_rail_check_passes(flow):
     r = flow["rail"]
-    assert r["checked"] == 2 and r["failed"] == 0, r["lines"]
+    n_dh = len(_double_height_instances(block.Path(flow["out"]) / f"{DESIGN}.def"))
+    assert n_dh >= 10, f"only {n_dh} double-height instances in the block"
+    assert r["checked"] == n_dh and r["failed"] == 0, r["lines"]
     assert all(ln.startswith("PALET-RAIL PASS") for ln in r["lines"])
     assert flow["vddh"]["passed"], flow["vddh"]["lines"]
 
@@ -63,7 +76,9 @@ def test_taps_fillers_in_def(flow):
     masters = re.findall(r"^\s*-\s+\S+\s+(\S+)\s+\+", text, re.M)
     assert "palet_tap" in masters
     assert any(m.startswith("palet_fill_") for m in masters)
-    assert "palet_decap_4" not in masters
+    # decap is instantiated once by the design; the filler step must not add more
+    used = re.findall(r"^\s*palet_decap_4\s", (block.FLOW / "designs" / f"{DESIGN}.v").read_text(), re.M)
+    assert masters.count("palet_decap_4") == len(used)
 
 
 def test_merged_gds_drc_clean(flow):
@@ -81,10 +96,36 @@ def test_rail_check_passes_on_final_def(flow):
     assert r["returncode"] == 0 and r["passed"], r["lines"]
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sta_both_edges(flow, corner):
+    """OpenSTA with the palet Liberty files (1.2 V and 3.3 V) and the routed
+    block's OpenRCX parasitics: each DET flop's D is checked at both capture
+    edges, no signal endpoint unconstrained, slack >= 0 at the stated period."""
+    r = sta.run(DESIGN, corner, sta.PERIOD_NS[(DESIGN, corner)])
+    print(sta.report(r))
+    assert len(r["d_pins"]) == 6, r["d_pins"]
+    assert r["ok"], sta.report(r)
+
+
+@pytest.mark.damage
+def test_planted_fault_single_edge_flop_model_fails_sta(flow, tmp_path):
+    """The same timing with a Liberty copy whose DET flops lost their falling-edge
+    arcs: the both-edges check must fail."""
+    lib = sta.without_falling_edge_arcs(sta.VIEWS / sta.CORNERS["tt"][0], tmp_path / "one_edge.lib")
+    r = sta.run(DESIGN, "tt", sta.PERIOD_NS[(DESIGN, "tt")], out_dir=tmp_path,
+                libs=[lib, sta.VIEWS / sta.CORNERS["tt"][1]])
+    assert not r["both_edges"] and not r["ok"], sta.report(r)
+
+
 @pytest.mark.damage
 def test_planted_fault_lef_fails_rail_check(block_cells):
     res = block.run_fault(DESIGN, "lef")
-    assert res["rail"]["failed"] == 2, res["rail"]["lines"]
+    # every palet_lsup_1 (the macro whose LEF rails are swapped) must fail, no other
+    n_lsup = len(re.findall(r"^\s*palet_lsup_1\s", (block.FLOW / "designs" / f"{DESIGN}.v").read_text(), re.M))
+    assert n_lsup >= 1
+    assert res["rail"]["failed"] == n_lsup, res["rail"]["lines"]
+    fails = [ln for ln in res["rail"]["lines"] if ln.startswith("PALET-RAIL FAIL")]
+    assert all(" palet_lsup_1 " in ln for ln in fails), fails
     assert res["openroad_rc"] != 0
 
 

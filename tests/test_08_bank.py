@@ -25,7 +25,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from palet import bank_sim, block, harness, signoff, tiler
+from palet import bank_sim, block, harness, signoff, sta, tiler
 
 pytestmark = pytest.mark.slow
 CELLS = (tiler.TAP, tiler.TINV, tiler.INV, tiler.BUF, tiler.LSUP, tiler.FLOP)
@@ -209,3 +209,15 @@ def test_openroad_bank_merged_gds_signoff(runs):
     b = runs["block"]
     assert b["drc"]["clean"], b["drc"]["violations"]
     assert b["lvs"]["match"], "\n".join(b["lvs"]["mismatches"][:30])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sta_bank_both_edges(runs, corner):
+    """OpenSTA on the routed bank with its OpenRCX parasitics (palet/sta.py): every
+    flop's D is checked for setup and hold at both capture edges, no signal
+    endpoint unconstrained, no negative slack at the stated period."""
+    assert runs["block"]["openroad_rc"] == 0
+    r = sta.run("palet_bank", corner, sta.PERIOD_NS[("palet_bank", corner)])
+    print(sta.report(r))
+    assert len(r["d_pins"]) == 16 * 8, r["d_pins"][:5]
+    assert r["ok"], sta.report(r)

@@ -93,7 +93,8 @@ In `make test` nothing is skipped: a test skipped for a missing tool or file cou
 ## More make targets
 
 `make pex` (Magic RC extraction of every cell), `make block` (OpenROAD: place, route, rail check, merged-GDS
-DRC/LVS of flow/designs/palet_allcells.v), `make bank` (tiles the 16x8 capture bank of palet_fstspcdet_1 flops with a palet_lsupen_1 column and OE isolation, and proves it in
+DRC/LVS of flow/designs/palet_allcells.v and palet_bank.v, then OpenSTA on the routed netlist with its OpenRCX SPEF at tt and ss, both clock
+edges; `make sta` alone; docs/bank.md), `make bank` (tiles the 16x8 capture bank of palet_fstspcdet_1 flops with a palet_lsupen_1 column and OE isolation, and proves it in
 tests/test_08_bank.py: kit DRC/LVS of the bank and of a 4x2 slice, the extracted slice at tt and ss against views/palet_bank.v
 (Icarus), the bank's hand netlist routed by OpenROAD with 0 DRT violations, rail check and merged-GDS DRC/LVS; 218.88 x 60.48 um,
 103.4 um2 per stored bit; docs/bank.md),

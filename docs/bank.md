@@ -150,6 +150,45 @@ What it took (each found on this block):
   mirrored in Y, which fails on the old layout (TGO.e: 1). All double-height cells were
   re-signed off (DRC, LVS, abutment, PEX tt/ss) after the change.
 
+## Static timing of the routed blocks (`python -m palet.sta <block>`, `make sta`)
+
+After routing, flow/block.tcl extracts the routed nets with OpenRCX and the kit's rules
+(`libs.tech/librelane/openrcx/IHP_rcx_patterns.rules`) into `<block>.spef`. palet/sta.py
+then runs OpenSTA on `<block>_final.v` + SPEF with the corner's two Liberty files
+(`palet_typ` + `palet_hv_typ` at tt, `palet_slow` + `palet_hv_slow` at ss). It uses one
+clock on the clock port, propagated through the block's own buffers (there is no CTS).
+Inputs arrive 20 % of a half period after **each** clock edge, and outputs are required
+20 % of a half period before each edge: a DET source and sink.
+
+A block passes when all of the following hold:
+* every flop D pin appears among the setup and hold endpoints of **both** the rising and
+  the falling capture edge;
+* no signal endpoint is unconstrained;
+* no slack is negative.
+
+A planted fault shows the edge check works: a Liberty copy without the flops'
+falling-edge arcs fails it (tests/test_07_block.py).
+
+| block | corner | period | worst setup slack (rise / fall capture) | worst hold slack (rise / fall) |
+|---|---|---|---|---|
+| palet_allcells | tt | 4 ns | 0.15 / 0.15 ns | 0.18 / 0.18 ns |
+| palet_allcells | ss | 8 ns | 0.48 / 0.48 ns | 0.44 / 0.37 ns |
+| palet_bank | tt | 8 ns | 0.67 / 0.67 ns | 0.45 / 0.44 ns |
+| palet_bank | ss | 12 ns | 0.52 / 0.52 ns | 0.73 / 0.70 ns |
+
+The bank's limit is the read path flop Q -> palet_tinv_1 -> read bit line -> palet_lsupen_1
+-> OUT. The path must fit in half a period. At ss it takes 3.5 ns after the clock edge.
+
+In the OpenROAD block, the automatic floorplan at 30 % utilisation makes each read bit
+line 107 fF. Sixteen palet_tinv_1 share that line, and it takes 1.6 ns to switch.
+
+OpenSTA lists these pins past the Liberty tables' range (max_transition 0.5 ns,
+max_capacitance 0.05 pF): the 128 tinv outputs (slew and capacitance), and the
+shifters' A inputs. The report prints the count, so this is stated rather than hidden.
+
+A stronger read driver, or a floorplan that keeps the bit lines as short as in the tiled
+bank (60 um), is the fix. Neither is done yet.
+
 ## Numbers
 
 | item | value |

@@ -48,7 +48,7 @@ Proofs: the checks CI (`make test`) runs on the cell; CI passes only if every on
 | `palet_tap` | row tap: substrate tie under VSS, NWell tie under VDD. | 2 x 1 | — | VDD, VSS | — | — | 0 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_tiehi` | tie-high.  MP (VDD, gate X) drives H; MN (VSS, gate H) holds X low. | 4 x 1 | H (out) | VDD, VSS | — | — | 22.55 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_tielo` | tie-low.  MN (VSS, gate X) drives L; MP (VDD, gate L) holds X high. | 4 x 1 | L (out) | VDD, VSS | — | — | 22.55 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_tinv_1` | tri-state inverter: Y = !A when E = 1, high impedance when E = 0. | 6 x 1 | A (in), E (in), Y (out) | VDD, VSS | — | — | — | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_tinv_1` | tri-state inverter: Y = !A when E = 1, high impedance when E = 0. | 6 x 1 | A (in), E (in), Y (out) | VDD, VSS | A→Y 130/99 | A→Y 5.07/-0.82 | 69.47 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_tspcsdet_1` | TSPC static dual-edge flop (46 T), single height, 32 sites. | 32 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 148/242; CLK↓→Q 212/154 | CLK→Q 29.70/25.37 | 680.4 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_tspcsdet_2` | TSPC static dual-edge flop, x2 output (48 T), single height, 32 sites. | 32 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 150/244; CLK↓→Q 213/163 | CLK→Q 33.65/29.36 | 744.7 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_vddhtie` | 3.3 V NWell tie for a double-height slot or a shifter column: an NWell island on VDDH (NW.b1 from both sides), tied to the VDDH stripe, and substrate ties under both VSS rails (drawn by the cell kind). | 12 x 2 | — | VDD, VDDH, VSS | — | — | 0 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
