@@ -244,36 +244,8 @@ def deck(netlist: Path, corner: str, ports: list[str]) -> tuple[str, list, float
 
 
 def run_deck(deck_text: str, names: list[str], keep: Path | None = None, timeout: float = 600) -> dict:
-    """hvbench.run_deck with a timeout of our own (a bank deck may need more than 600 s)."""
-    import os
-    import tempfile
-    work = Path(tempfile.mkdtemp(prefix="banksim_"))
-    try:
-        (work / ".spiceinit").write_text(hvbench._spiceinit())
-        (work / "deck.cir").write_text(deck_text)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(hvbench.PDK_ROOT))
-        p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, env=env, capture_output=True,
-                           text=True, timeout=timeout)
-        out = p.stdout + "\n" + p.stderr
-        if keep:
-            keep.mkdir(parents=True, exist_ok=True)
-            shutil.copy(work / "deck.cir", keep / "deck.cir")
-            (keep / "ngspice.log").write_text(out)
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
-    low = out.lower()
-    for pat in hvbench._ERR_PATTERNS:
-        if pat in low:
-            raise hvbench.SimError(f"ngspice: '{pat}' in output:\n{out[-3000:]}")
-    if p.returncode != 0:
-        raise hvbench.SimError(f"ngspice exit {p.returncode}:\n{out[-3000:]}")
-    vals = {}
-    for line in out.splitlines():
-        m = hvbench._MEAS_RE.match(line)
-        if m:
-            vals[m.group(1).lower()] = float(m.group(2))
-    failed = {m.lower() for m in hvbench._FAIL_RE.findall(out)}
-    return {n: (None if n.lower() in failed or n.lower() not in vals else vals[n.lower()]) for n in names}
+    """The project's ngspice runner with a timeout of our own (a bank deck may need more than 600 s)."""
+    return hvbench.run_deck(deck_text, names, keep, timeout=timeout)
 
 
 VERILOG_MODEL = tiler.ROOT / "views" / "palet_bank.v"

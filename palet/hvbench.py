@@ -21,10 +21,11 @@ import os
 import re
 import shutil
 import subprocess
-import tempfile
 import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from .charz import sim as _sim
 
 REPO = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -41,8 +42,7 @@ SWING_TOL = 0.05  # output within 5 % of its rail
 STATIC_MAX = 100e-9
 
 
-class SimError(RuntimeError):
-    pass
+SimError = _sim.SimError
 
 
 # --------------------------------------------------------------------------
@@ -113,15 +113,6 @@ def dut_card(inst: str, spice_file: Path, cell: str, conn: dict[str, str]) -> st
 # --------------------------------------------------------------------------
 # running ngspice
 # --------------------------------------------------------------------------
-def _spiceinit() -> str:
-    osdi = NGSPICE_DIR / "osdi"
-    models = NGSPICE_DIR / "models"
-    lines = [f"setcs sourcepath = ( $sourcepath {models} )"]
-    for o in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        lines.append(f"osdi '{osdi / o}'")
-    return "\n".join(lines) + "\n"
-
-
 def header(corner: str) -> str:
     sec, temp = CORNERS[corner]
     models = NGSPICE_DIR / "models"
@@ -133,55 +124,9 @@ def header(corner: str) -> str:
     )
 
 
-_MEAS_RE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)")
-_FAIL_RE = re.compile(r"^\s*([A-Za-z_]\w*)\s+failed", re.M)
-_ERR_PATTERNS = (
-    "unknown model type",
-    "could not find",
-    "timestep too small",
-    "singular matrix",
-    "error on line",
-    "no such file",
-    "unknown subckt",
-    "fatal",
-)
-
-
-def run_deck(deck: str, names: list[str], keep: Path | None = None) -> dict:
-    """Run a deck; return {meas name: float or None (failed)}."""
-    work = Path(tempfile.mkdtemp(prefix="hvbench_"))
-    try:
-        (work / ".spiceinit").write_text(_spiceinit())
-        (work / "deck.cir").write_text(deck)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-        p = subprocess.run(
-            ["ngspice", "-b", "deck.cir"], cwd=work, env=env,
-            capture_output=True, text=True, timeout=600,
-        )
-        out = p.stdout + "\n" + p.stderr
-        if keep:
-            keep.mkdir(parents=True, exist_ok=True)
-            shutil.copy(work / "deck.cir", keep / "deck.cir")
-            (keep / "ngspice.log").write_text(out)
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
-    low = out.lower()
-    for pat in _ERR_PATTERNS:
-        if pat in low:
-            raise SimError(f"ngspice: '{pat}' in output:\n{out[-3000:]}")
-    if p.returncode != 0:
-        raise SimError(f"ngspice exit {p.returncode}:\n{out[-3000:]}")
-    vals: dict = {}
-    for line in out.splitlines():
-        m = _MEAS_RE.match(line)
-        if m and m.group(1).lower() in {n.lower() for n in names}:
-            vals[m.group(1).lower()] = float(m.group(2))
-    failed = {m.lower() for m in _FAIL_RE.findall(out)}
-    res = {}
-    for n in names:
-        k = n.lower()
-        res[n] = None if (k in failed or k not in vals) else vals[k]
-    return res
+def run_deck(deck: str, names: list[str], keep: Path | None = None, timeout: float = 600) -> dict:
+    """Run a deck; return {meas name: float or None (failed)} (palet.charz.sim.run_deck)."""
+    return _sim.run_deck(deck, names, keep, timeout=timeout)
 
 
 def _pmap(fn, jobs, workers=None):

@@ -43,38 +43,8 @@ class NldmError(RuntimeError):
 
 def run_deck(deck: str, names, keep: Optional[Path] = None) -> Dict[str, Optional[float]]:
     """palet.charz.sim.run_deck with one OpenMP thread per ngspice (ngspice 45
-    defaults to 2; these benches run many decks in parallel, one per core).
-    Same error handling: SimError on simulator errors, None per failed .meas."""
-    names = list(names)
-    work = Path(tempfile.mkdtemp(prefix="nldm_"))
-    try:
-        (work / ".spiceinit").write_text(sim.spiceinit_text() + "set num_threads=1\n")
-        (work / "deck.cir").write_text(deck)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(sim.PDK_ROOT), OMP_NUM_THREADS="1")
-        p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, env=env,
-                           capture_output=True, text=True, timeout=3600)
-        out = p.stdout + "\n" + p.stderr
-        if keep:
-            Path(keep).mkdir(parents=True, exist_ok=True)
-            shutil.copy(work / "deck.cir", Path(keep) / "deck.cir")
-            (Path(keep) / "ngspice.log").write_text(out)
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
-    low = out.lower()
-    for pat in sim._ERR_PATTERNS:
-        if pat in low:
-            raise sim.SimError(f"ngspice: '{pat}' in output:\n{out[-3000:]}")
-    if p.returncode != 0:
-        raise sim.SimError(f"ngspice exit {p.returncode}:\n{out[-3000:]}")
-    vals: Dict[str, float] = {}
-    wanted = {n.lower() for n in names}
-    for line in out.splitlines():
-        m = sim._MEAS_RE.match(line)
-        if m and m.group(1).lower() in wanted:
-            vals[m.group(1).lower()] = float(m.group(2))
-    failed = {m.lower() for m in sim._FAIL_RE.findall(out)}
-    return {n: (None if (n.lower() in failed or n.lower() not in vals) else vals[n.lower()])
-            for n in names}
+    defaults to 2; these benches run many decks in parallel, one per core)."""
+    return sim.run_deck(deck, names, keep, threads=1, timeout=3600)
 
 
 def vdd_of(corner: str) -> float:

@@ -206,21 +206,28 @@ def set_jobs(n: Optional[int]) -> None:
     _SLOTS = threading.BoundedSemaphore(n) if n else None
 
 
-def _ngspice(work: Path, env: dict) -> subprocess.CompletedProcess:
+def _ngspice(work: Path, env: dict, timeout: float = 1800) -> subprocess.CompletedProcess:
     with _SLOTS or contextlib.nullcontext():
         return subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, env=env,
-                              capture_output=True, text=True, timeout=1800)
+                              capture_output=True, text=True, timeout=timeout)
 
 
-def run_deck(deck: str, names: Iterable[str], keep: Optional[Path] = None) -> Dict[str, Optional[float]]:
-    """Run a deck in batch mode; return {meas name: value, or None if failed}."""
+def run_deck(deck: str, names: Iterable[str], keep: Optional[Path] = None, *,
+             threads: Optional[int] = None, timeout: float = 1800) -> Dict[str, Optional[float]]:
+    """Run a deck in batch mode; return {meas name: value, or None if failed}.
+    threads: OpenMP threads of the one ngspice (None = ngspice's default of 2;
+    benches that run one deck per core pass 1).  The one ngspice runner of the
+    project: palet.charz.nldm, palet.hvbench and palet.bank_sim call it."""
     names = list(names)
     work = Path(tempfile.mkdtemp(prefix="charz_"))
     try:
-        (work / ".spiceinit").write_text(spiceinit_text())
+        init = spiceinit_text() + (f"set num_threads={threads}\n" if threads else "")
+        (work / ".spiceinit").write_text(init)
         (work / "deck.cir").write_text(deck)
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-        p = _ngspice(work, env)
+        if threads:
+            env["OMP_NUM_THREADS"] = str(threads)
+        p = _ngspice(work, env, timeout)
         out = p.stdout + "\n" + p.stderr
         if keep:
             keep = Path(keep)
