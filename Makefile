@@ -38,7 +38,7 @@ signoff: build
 	$(PY) -m palet.harness signoff -j $(NPROC)
 
 test: setup
-	$(PY) -m pytest -q -rf tests
+	$(PY) -m pytest -q -rf --durations=25 tests
 	@cat build/ci_summary.txt
 
 test-fast: setup

@@ -32,8 +32,8 @@ from . import tiler
 BANK = tiler.OUT
 
 
-def pex_dir() -> Path:
-    return BANK / f"pex_{tiler.NAME}"
+def pex_dir(resistance: bool = True) -> Path:
+    return BANK / (f"pex_{tiler.NAME}" + ("" if resistance else "_c"))
 CORNERS = {"tt": ("tt", 1.2, 3.3), "ss": ("ss", 1.08, 3.0)}
 SWING = 0.05
 
@@ -84,17 +84,19 @@ def _schematic_devices() -> Counter:
     return n, w
 
 
-def extract() -> dict:
+def extract(resistance: bool = True) -> dict:
+    """Magic extraction of the flat bank; resistance=False: node capacitance only
+    (the full 16 x 8 bank with RC has 20 812 R and did not simulate 1.5 ns in 18 CPU-min)."""
     t0 = time.perf_counter()
     gds = (BANK / f"{tiler.NAME}_flat.gds").resolve()
     cdl = (BANK / f"{tiler.NAME}.cdl").resolve()
     if not gds.exists():
         raise _x.ExtractError(f"{gds} missing: run python -m palet.tiler")
-    run = pex_dir().resolve()
+    run = pex_dir(resistance).resolve()
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
-    (run / "extract.tcl").write_text(_x._tcl(gds, tiler.NAME, cdl))
+    (run / "extract.tcl").write_text(_x._tcl(gds, tiler.NAME, cdl, resistance))
     env = dict(__import__("os").environ, PDK="ihp-sg13g2", PDK_ROOT=str(_x.PDK_ROOT))
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(_x.MAGICRC), str(run / "extract.tcl")],
                        cwd=run, env=env, capture_output=True, text=True, timeout=3600,
@@ -136,14 +138,15 @@ def extract() -> dict:
     bad = [k for k in set(sw) | set(ew) if abs(sw.get(k, 0) - ew.get(k, 0)) > 1e-9]
     if bad:
         raise _x.ExtractError(f"total W differs for {bad}")
-    text = "\n".join([f"* {tiler.NAME}: Magic RC extraction (palet.bank_sim) of {gds.name}",
+    kind = "RC" if resistance else "C (no wire resistance)"
+    text = "\n".join([f"* {tiler.NAME}: Magic {kind} extraction (palet.bank_sim) of {gds.name}",
                       f"* {stats['X']} devices, {stats['R']} R, {stats['C']} C",
                       f".SUBCKT {tiler.NAME} " + " ".join(ports)] + out + [f".ENDS {tiler.NAME}"]) + "\n"
-    dst = pex_dir() / f"{tiler.NAME}.pex.spice"
+    dst = run / f"{tiler.NAME}.pex.spice"
     dst.write_text(text)
-    info = {"path": str(dst), "devices": stats["X"], "R": stats["R"], "C": stats["C"],
+    info = {"path": str(dst), "resistance": resistance, "devices": stats["X"], "R": stats["R"], "C": stats["C"],
             "magic_s": round(t_magic, 1), "total_s": round(time.perf_counter() - t0, 1), "ports": ports}
-    (pex_dir() / "info.json").write_text(json.dumps(info, indent=1))
+    (run / "info.json").write_text(json.dumps(info, indent=1))
     return info
 
 

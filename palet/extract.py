@@ -150,20 +150,21 @@ def schematic(cell: str, cdl: Path | None = None) -> tuple[list[str], list[dict]
 
 # ------------------------------------------------------------------ Magic
 
-def _tcl(gds: Path, top: str, cdl: Path) -> str:
+def _tcl(gds: Path, top: str, cdl: Path, resistance: bool = True) -> str:
+    """Magic recipe: RC (wire resistance by extresist) or, resistance=False,
+    lumped node capacitance only (for netlists too large to simulate with R)."""
+    if resistance:
+        res = ("extract do resistance\nextract all\next2sim labels on\next2sim\n"
+               "extresist tolerance 10\nextresist all\n")
+    else:
+        res = "extract all\n"
     return f"""\
 gds read {gds}
 load {top}
 readspice {cdl}
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
-ext2spice lvs
+{res}ext2spice lvs
 ext2spice cthresh 0
-ext2spice extresist on
+ext2spice extresist {'on' if resistance else 'off'}
 ext2spice format ngspice
 ext2spice
 quit -noprompt
