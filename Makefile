@@ -80,7 +80,7 @@ hvlib: build
 # column of up-shifters.  `bank-gds` tiles it (build/bank/), `bank-png` draws the picture,
 # `bank-views` refreshes views/palet_bank.lef and flow/designs/palet_bank.v, `bank` proves it
 # (kit DRC + LVS, Magic extraction, ngspice at tt and ss against the Verilog twin).
-.PHONY: bank bank-gds bank-png bank-views bank-sim
+.PHONY: bank bank-gds bank-png bank-views bank-sim bank-sim-full
 bank-gds: setup
 	$(PY) -m palet.tiler
 
@@ -92,6 +92,11 @@ bank-views: bank-gds
 
 bank-sim: bank-gds
 	$(PY) -m palet.bank_sim --corner all
+
+# the whole 16 x 8 bank after extraction (lumped C: with wire R it does not finish);
+# hours of ngspice, so not in `make test`, which simulates the 4 x 2 slice with RC
+bank-sim-full: bank-gds
+	$(PY) -m palet.bank_sim --corner all --lumped-c --timeout 14400
 
 bank: bank-gds bank-png
 	$(PY) -m pytest -q -rf --durations=0 tests/test_08_bank.py

@@ -345,19 +345,33 @@ def main(argv=None):
     ap.add_argument("--no-extract", action="store_true")
     ap.add_argument("--words", type=int, default=16)
     ap.add_argument("--bits", type=int, default=8)
+    ap.add_argument("--lumped-c", action="store_true",
+                    help="extract node capacitance only, no wire R (the full 16 x 8 bank: with R "
+                         "its 20 812 resistors make the transient too slow to finish)")
+    ap.add_argument("--timeout", type=float, default=600, help="seconds per corner")
     a = ap.parse_args(argv)
+    rc = not a.lumped_c
     tiler.configure(a.words, a.bits)
     if not (BANK / f"{tiler.NAME}_flat.gds").exists() or not a.no_extract:
         tiler.build_all()
     if not a.no_extract:
-        info = extract()
+        info = extract(resistance=rc)
         print(f"extract: {info['devices']} devices, {info['R']} R, {info['C']} C, "
               f"magic {info['magic_s']} s, total {info['total_s']} s", flush=True)
+    info = json.loads((pex_dir(rc) / "info.json").read_text())
     corners = ["tt", "ss"] if a.corner == "all" else [a.corner]
+    tag = "" if rc else "_c"
+    print(f"simulating {tiler.NAME}{tag} at {', '.join(corners)} in parallel "
+          f"(timeout {a.timeout:g} s each)", flush=True)
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(len(corners)) as ex:
+        results = dict(zip(corners, ex.map(
+            lambda c: run(c, Path(info["path"]).resolve(), info["ports"],
+                          keep=BANK / f"sim_{tiler.NAME}{tag}_{c}", timeout=a.timeout), corners)))
     allok = True
     for c in corners:
-        r = run(c, keep=BANK / f"sim_{tiler.NAME}_{c}")
-        (BANK / f"sim_{tiler.NAME}_{c}.json").write_text(json.dumps(r, indent=1))
+        r = dict(results[c], extraction="RC" if rc else "lumped C")
+        (BANK / f"sim_{tiler.NAME}{tag}_{c}.json").write_text(json.dumps(r, indent=1))
         for row in r["reads"]:
             print(f"  {c} read word {row['word']:2d} at {row['t_ns']} ns: expected "
                   f"{row['expected']:#04x} got {row['got'] if row['got'] is None else hex(row['got'])} "

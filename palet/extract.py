@@ -49,6 +49,7 @@ import sys
 import time
 from collections import Counter, defaultdict
 from pathlib import Path
+from . import ncores
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -358,7 +359,7 @@ def _job(cell):
 
 def extract_all(cells: list[str], jobs: int | None = None, progress=print) -> dict:
     """Extract cells in parallel.  Returns {cell: info dict or error string}."""
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or ncores()
     res = {}
     t0 = time.time()
     with cf.ProcessPoolExecutor(max_workers=min(jobs, max(1, len(cells)))) as ex:
@@ -384,7 +385,7 @@ def main(argv=None):
     from . import harness
     cells = a.cells or [c for c in harness.stick_cells() if harness.gds_path(c).exists()]
     PEX.mkdir(parents=True, exist_ok=True)
-    print(f"extract: {len(cells)} cells, {a.jobs or os.cpu_count()} in parallel", flush=True)
+    print(f"extract: {len(cells)} cells, {a.jobs or ncores()} in parallel", flush=True)
     res = extract_all(cells, a.jobs, progress=lambda s: print(s, flush=True))
     bad = [c for c, r in res.items() if isinstance(r, str)]
     print(f"{len(cells) - len(bad)} extracted, {len(bad)} failed" + (f": {' '.join(bad)}" if bad else ""))

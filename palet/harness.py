@@ -20,6 +20,7 @@ import klayout.db as db
 
 from . import netlist, sticks
 from . import template as _template
+from . import ncores
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -338,7 +339,7 @@ def _job(cell: str, step: str, gds: Path, top: str) -> tuple[str, str, bool, str
 
 def signoff_cells(cells: list[str], jobs: int | None = None, steps=("drc", "lvs", "abut")) -> dict:
     work = [(c, s) for c in cells for s in steps]
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or ncores()
     results = {}
     t0 = time.time()
     print(f"sign-off: {len(work)} steps on {len(cells)} cells, {jobs} in parallel", flush=True)

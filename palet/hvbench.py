@@ -26,6 +26,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .charz import sim as _sim
+from . import ncores
 
 REPO = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -130,7 +131,7 @@ def run_deck(deck: str, names: list[str], keep: Path | None = None, timeout: flo
 
 
 def _pmap(fn, jobs, workers=None):
-    workers = workers or min(8, os.cpu_count() or 2)
+    workers = workers or min(8, ncores())
     with ThreadPoolExecutor(workers) as ex:
         return list(ex.map(lambda kw: fn(**kw), jobs))
 

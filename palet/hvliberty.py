@@ -33,6 +33,7 @@ from typing import Dict, List, Optional, Sequence, Tuple, Union
 
 from palet import liberty as L
 from palet.liberty import W, _leak_when, _ns, _pf, _pj, _pw, fnum
+from . import ncores
 
 RAILS = ("VDD", "VDDH")
 # corner -> (library name, VDD, VDDH); model section and temperature from palet.charz.sim.CORNERS
@@ -313,7 +314,7 @@ def main(argv=None) -> int:
     paths, wall = generate(corners, a.out_dir, None, a.jobs, not a.schematic)
     for p in paths:
         print(f"wrote {p}")
-    print(f"characterisation wall time {wall:.1f} s with {a.jobs or os.cpu_count()} workers")
+    print(f"characterisation wall time {wall:.1f} s with {a.jobs or ncores()} workers")
     rc = 0
     if a.compare:
         for corner, p in zip(corners, paths):

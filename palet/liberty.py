@@ -40,6 +40,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple, Union
+from . import ncores
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -245,7 +246,7 @@ def characterize(cells: Sequence[str], corners: Sequence[str], jobs: Optional[in
     for corner in corners:
         todo += (job_fn or _jobs)(cells, corner, nets)
     todo.sort(key=lambda j: -j[0])  # longest first
-    workers = jobs or os.cpu_count() or 2
+    workers = jobs or ncores()
     res = {}
     n = len(todo)
     done = 0
@@ -997,7 +998,7 @@ def main(argv=None) -> int:
                            cache=a.cache)
     for p in paths:
         print(f"wrote {p}")
-    print(f"characterisation wall time {wall:.1f} s with {a.jobs or os.cpu_count()} workers")
+    print(f"characterisation wall time {wall:.1f} s with {a.jobs or ncores()} workers")
     rc = 0
     if a.compare:
         for corner, p in zip(corners, paths):

@@ -29,6 +29,7 @@ from typing import Dict, List, Optional, Tuple
 from palet import hvbench as B
 from palet import hvliberty as H
 from palet import liberty as L
+from . import ncores
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "reports" / "shifters.md"
@@ -136,7 +137,7 @@ def measure(cells: Optional[List[str]] = None, jobs: Optional[int] = None, log=s
     todo.sort(key=lambda j: j[0][2] != "minvdd")    # the long bisections first
     res = {}
     t0 = time.time()
-    with cf.ThreadPoolExecutor(jobs or int(os.environ.get("PALET_JOBS", "0")) or os.cpu_count()) as ex:
+    with cf.ThreadPoolExecutor(jobs or int(os.environ.get("PALET_JOBS", "0")) or ncores()) as ex:
         futs = {ex.submit(fn, **kw): key for key, fn, kw in todo}
         for n, f in enumerate(cf.as_completed(futs), 1):
             res[futs[f]] = f.result()

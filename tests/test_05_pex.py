@@ -25,6 +25,7 @@ from palet import extract as pex
 from palet import harness
 from palet.charz import sim
 from palet.charz.sim import CORNERS, corner_header, run_deck
+from palet import ncores
 
 pytestmark = pytest.mark.slow
 
@@ -266,7 +267,7 @@ def pex_results():
             for corner in ("tt", "ss"):
                 out[(cell, corner)] = (False, f"{cell}: build/extraction failed: {err}")
     work = [(c, k) for c in CELLS for k in ("tt", "ss") if paths.get(c)]
-    with cf.ProcessPoolExecutor(max_workers=os.cpu_count() or 2) as ex:
+    with cf.ProcessPoolExecutor(max_workers=ncores()) as ex:
         futs = {ex.submit(_check, c, k, paths[c]): (c, k) for c, k in work}
         for n, f in enumerate(cf.as_completed(futs), 1):
             c, k = futs[f]

@@ -12,6 +12,7 @@ import time
 import pytest
 
 from palet import liberty as L
+from palet import ncores
 
 CORNERS = ["tt", "ss", "ff"]
 TOL = 0.10          # re-simulation vs Liberty table, relative
@@ -248,7 +249,7 @@ def regenerated_liberty():
     out = L.BUILD / "views"
     t0 = time.time()
     paths, _ = L.generate(["tt"], out, L.CELLS)
-    if (os.cpu_count() or 1) >= FULL_REGEN_CORES:
+    if ncores() >= FULL_REGEN_CORES:
         cells_ssff = L.CELLS
     else:   # 2/3 of the CPU time is the flops' setup/hold at ss and ff: on a small CI machine
         cells_ssff = [c for c in L.CELLS if c not in L.DET]  # they are left to the arc re-simulation

@@ -30,6 +30,7 @@ import pytest
 from palet import extract as pex
 from palet import harness, signoff, sticks, template
 from palet.charz import Dut, SimError, cell_spice, functional
+from palet import ncores
 
 pytestmark = [pytest.mark.slow, pytest.mark.damage]
 
@@ -137,7 +138,7 @@ def outcomes(tmp_path_factory):
     jobs[("schematic", "lvs")] = (lvs_outcome, gds, bad_cdl, top, work)
     jobs[("schematic", "model")] = (bench_outcome, bad_spice)
     out = {}
-    with cf.ThreadPoolExecutor(min(len(jobs), os.cpu_count() or 2)) as ex:
+    with cf.ThreadPoolExecutor(min(len(jobs), ncores())) as ex:
         futs = {ex.submit(*job): key for key, job in jobs.items()}
         for f in cf.as_completed(futs):
             try:

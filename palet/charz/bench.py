@@ -23,6 +23,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from typing import Dict, List, Optional, Sequence, Tuple
 
+from .. import ncores
 from .sim import CORNERS, Dut, corner_header, dut_card, run_deck
 
 DRIVER = """.subckt charz_drv in out vdd vss
@@ -42,7 +43,7 @@ def _vdd(corner: str) -> float:
 
 
 def _pmap(fn, jobs, workers=None):
-    workers = workers or min(8, os.cpu_count() or 2)
+    workers = workers or min(8, ncores())
     with ThreadPoolExecutor(workers) as ex:
         return list(ex.map(lambda a: fn(*a), jobs))
 
