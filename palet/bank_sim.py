@@ -175,6 +175,12 @@ T_STEP = 50e-12
 T_RISE = 50e-12
 
 
+def set_read_slot(seconds: float):
+    """The read slot of schedule() (the full bank at ss needs more than 3 ns)."""
+    global T_R
+    T_R = seconds
+
+
 def schedule():
     """Events -> PWL per bank input, sample times and expected OUT words (twin)."""
     m = BankModel()
@@ -306,12 +312,16 @@ def run(corner: str, netlist: Path | None = None, ports=None, keep: Path | None 
     if netlist is None:
         info = json.loads((pex_dir() / "info.json").read_text())
         netlist, ports = Path(info["path"]).resolve(), info["ports"]
-    _, vdd, vddh = CORNERS[corner]
     text, names, tend = deck(netlist, corner, ports)
     t0 = time.perf_counter()
     res = run_deck(text, names, keep=keep, timeout=timeout)
-    secs = time.perf_counter() - t0
-    _, samples, edges, _ = schedule()
+    return evaluate(corner, res, time.perf_counter() - t0, keep)
+
+
+def evaluate(corner: str, res: dict, secs: float, keep: Path | None = None) -> dict:
+    """Sampled OUT voltages (meas name -> V) against views/palet_bank.v."""
+    _, vdd, vddh = CORNERS[corner]
+    _, samples, edges, tend = schedule()
     model = verilog_expected(keep)
     twin = [exp for _, _, exp in samples]
     if model != twin:
@@ -339,6 +349,36 @@ def run(corner: str, netlist: Path | None = None, ports=None, keep: Path | None 
             "t_sim_ns": round(tend * 1e9, 1), "edges": edges, "reads": rows}
 
 
+REPORT = tiler.ROOT / "reports" / "bank_full_sim.md"
+
+
+def report_md(results: dict, info: dict) -> str:
+    """reports/bank_full_sim.md: the whole bank's extracted transient, per corner."""
+    L = [f"# {tiler.NAME}: the whole {tiler.WORDS} x {tiler.BITS} bank after extraction",
+         "",
+         "Written by `make bank-sim-full` (`python -m palet.bank_sim --lumped-c`).",
+         "",
+         f"* Netlist: Magic extraction of build/bank/{tiler.NAME}_flat.gds, "
+         f"{'with wire R' if info.get('resistance', True) else 'lumped node C, no wire R'}: "
+         f"{info['devices']} devices, {info['R']} R, {info['C']} C. Its devices were checked "
+         "against the assembled schematic (count per model, total W per model and L).",
+         "* Stimulus: four words are written, alternately on rising and falling CLK edges. "
+         "The clock keeps running, and each word is read back through RE and the "
+         "palet_lsupen_1 column. A last read has OE low (isolation).",
+         f"* Write slots {T_W * 1e9:g} ns, read slots {T_R * 1e9:g} ns. Each OUT is sampled at 95 % of its read slot. A 1 must exceed 0.95 VDDH and a 0 "
+         "must stay below 0.05 VDDH. The result must equal what views/palet_bank.v "
+         "(Icarus) gives for the same stimulus.",
+         "", "| corner | VDD / VDDH | simulated | ngspice wall | writes (edge, word, data) | reads (word: expected / got) | result |",
+         "|---|---|---|---|---|---|---|"]
+    for c, r in results.items():
+        writes = ", ".join(f"{e} w{w}={d:#04x}" for e, w, d in r["edges"])
+        reads = ", ".join(f"w{x['word']}: {x['expected']:#04x}/"
+                          f"{'X' if x['got'] is None else format(x['got'], '#04x')}" for x in r["reads"])
+        L.append(f"| {c} | {r['vdd']} / {r['vddh']} V | {r['t_sim_ns']} ns | {r['sim_s']:.0f} s | {writes} | "
+                 f"{reads} | {'PASS' if r['ok'] else 'FAIL'} |")
+    return "\n".join(L) + "\n"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="all", choices=["tt", "ss", "all"])
@@ -349,7 +389,10 @@ def main(argv=None):
                     help="extract node capacitance only, no wire R (the full 16 x 8 bank: with R "
                          "its 20 812 resistors make the transient too slow to finish)")
     ap.add_argument("--timeout", type=float, default=600, help="seconds per corner")
+    ap.add_argument("--read-slot", type=float, default=T_R * 1e9,
+                    help="read slot in ns (RE on for 97 %%, OUT sampled at 95 %%)")
     a = ap.parse_args(argv)
+    set_read_slot(a.read_slot * 1e-9)
     rc = not a.lumped_c
     tiler.configure(a.words, a.bits)
     if not (BANK / f"{tiler.NAME}_flat.gds").exists() or not a.no_extract:
@@ -372,12 +415,16 @@ def main(argv=None):
     for c in corners:
         r = dict(results[c], extraction="RC" if rc else "lumped C")
         (BANK / f"sim_{tiler.NAME}{tag}_{c}.json").write_text(json.dumps(r, indent=1))
+        results[c] = r
         for row in r["reads"]:
             print(f"  {c} read word {row['word']:2d} at {row['t_ns']} ns: expected "
                   f"{row['expected']:#04x} got {row['got'] if row['got'] is None else hex(row['got'])} "
                   f"{'ok' if row['ok'] else 'FAIL'} (OUT V: {row['v']})")
         print(f"{c}: {'PASS' if r['ok'] else 'FAIL'}, {r['t_sim_ns']} ns simulated in {r['sim_s']} s", flush=True)
         allok &= r["ok"]
+    if not rc and (tiler.WORDS, tiler.BITS) == (16, 8) and corners == ["tt", "ss"]:
+        REPORT.write_text(report_md(results, info))
+        print(f"wrote {REPORT}")
     return 0 if allok else 1
 
 

@@ -228,16 +228,18 @@ def _cache_file(key, fn, args, nets: Dict[str, Netlist]) -> Path:
 
 def characterize(cells: Sequence[str], corners: Sequence[str], jobs: Optional[int] = None,
                  use_extracted: bool = True, log=sys.stderr,
-                 cache: bool = False, job_fn=None) -> Tuple[dict, Dict[str, Netlist], float]:
+                 cache: bool = False, job_fn=None,
+                 nets: Optional[Dict[str, Netlist]] = None) -> Tuple[dict, Dict[str, Netlist], float]:
     """Run every simulation of `cells` x `corners` on `jobs` workers (default
     nproc); job_fn(cells, corner, nets) lists the jobs (default _jobs).
     cache: reuse results of identical jobs from build/liberty/cache (same
     netlist bytes, arguments and bench sources).  A failing job stops the
     run (pending jobs are cancelled) and is re-raised.  Returns (results by
-    key, netlists, wall seconds)."""
+    key, netlists, wall seconds).  nets: netlists already taken (netlist_for),
+    e.g. snapshots made before other work started rebuilding the cells."""
     import pickle
     t0 = time.time()
-    nets = {c: netlist_for(c, use_extracted) for c in cells}
+    nets = {c: (nets or {}).get(c) or netlist_for(c, use_extracted) for c in cells}
     for c in cells:
         n = nets[c]
         print(f"netlist {c}: {n.source} {n.path.relative_to(ROOT) if n.path.is_relative_to(ROOT) else n.path}"
@@ -703,9 +705,9 @@ def lib_path(corner: str, out_dir: Union[str, Path] = VIEWS) -> Path:
 def generate(corners: Sequence[str], out_dir: Union[str, Path] = VIEWS,
              cells: Sequence[str] = CELLS, jobs: Optional[int] = None,
              use_extracted: bool = True, log=sys.stderr,
-             cache: bool = False) -> Tuple[List[Path], float]:
+             cache: bool = False, nets: Optional[Dict[str, Netlist]] = None) -> Tuple[List[Path], float]:
     """Characterise and write one file per corner; returns (paths, wall seconds)."""
-    res, nets, wall = characterize(cells, corners, jobs, use_extracted, log, cache)
+    res, nets, wall = characterize(cells, corners, jobs, use_extracted, log, cache, nets=nets)
     out = []
     for corner in corners:
         p = lib_path(corner, out_dir)

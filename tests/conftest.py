@@ -15,6 +15,21 @@ def pytest_configure(config):
     config.addinivalue_line("markers", "routed(design): a test of an OpenROAD block; all must pass for 'routed'")
 
 
+# ---------------------------------------------------------------- Liberty regeneration
+# The longest single job of the suite (every cell characterised again, all cores) runs
+# in the background from collection on; tests/test_06_liberty.py waits for it.
+LIBERTY_REGEN: dict = {}
+
+
+def pytest_collection_finish(session):
+    if session.config.option.collectonly:
+        return
+    if any(i.nodeid.startswith("tests/test_06_liberty.py::test_committed_equals_regenerated")
+           for i in session.items):
+        import liberty_regen
+        LIBERTY_REGEN["future"] = liberty_regen.start()
+
+
 @pytest.fixture(scope="session")
 def built_cells():
     """Every single-height cell rebuilt from its stick file and netlist."""

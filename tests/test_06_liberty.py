@@ -12,14 +12,12 @@ import time
 import pytest
 
 from palet import liberty as L
-from palet import ncores
 
 CORNERS = ["tt", "ss", "ff"]
 TOL = 0.10          # re-simulation vs Liberty table, relative
 STA = shutil.which("sta")
 # The full regeneration (every cell at every corner) costs about 2.4 CPU-hours of ngspice
 # (measured: 144 min user time); below this many cores the ss/ff flops are not regenerated.
-FULL_REGEN_CORES = 8
 
 
 def _lib(corner):
@@ -245,17 +243,14 @@ def test_damaged_table_is_caught(cell, tmp_path):
 @pytest.fixture(scope="session")
 def regenerated_liberty():
     """Every cell at every corner characterised again from the netlists built in this
-    run, into build/views/ (the committed files stay untouched)."""
-    out = L.BUILD / "views"
-    t0 = time.time()
-    paths, _ = L.generate(["tt"], out, L.CELLS)
-    if ncores() >= FULL_REGEN_CORES:
-        cells_ssff = L.CELLS
-    else:   # 2/3 of the CPU time is the flops' setup/hold at ss and ff: on a small CI machine
-        cells_ssff = [c for c in L.CELLS if c not in L.DET]  # they are left to the arc re-simulation
-    p2, _ = L.generate(["ss", "ff"], out, cells_ssff)
-    print(f"regenerated {len(L.CELLS)} cells at tt, {len(cells_ssff)} at ss/ff in {time.time() - t0:.0f} s")
-    return {"tt": (paths[0], L.CELLS), "ss": (p2[0], cells_ssff), "ff": (p2[1], cells_ssff)}
+    run, into build/views/ (the committed files stay untouched).  Started in the
+    background at collection (tests/liberty_regen.py, tests/conftest.py)."""
+    from conftest import LIBERTY_REGEN
+    fut = LIBERTY_REGEN.get("future")
+    assert fut is not None, "the background regeneration was not started (tests/conftest.py)"
+    res = fut.result()
+    print(f"regenerated in {res['seconds']} s (log build/liberty/regen.log)")
+    return res
 
 
 @pytest.mark.slow
