@@ -275,7 +275,7 @@ def _rewrite(cell: str, magic_spice: Path, top: str, ports: list[str],
         raise ExtractError(f"{cell}: no .subckt {top} in {magic_spice}")
     if sorted(mports) != sorted(ports):
         raise ExtractError(f"{cell}: extracted ports {mports} differ from the schematic's {ports}")
-    out, edevs = [], []
+    out, edevs, parasitics = [], [], []
     stats = Counter()
     for tok in body:
         kind = tok[0][0].upper()
@@ -287,9 +287,17 @@ def _rewrite(cell: str, magic_spice: Path, top: str, ports: list[str],
             if len(tok) < 4:
                 raise ExtractError(f"{cell}: parasitic card not understood: {' '.join(tok)}")
             stats[kind] += 1
-            out.append(" ".join(tok))
+            # two-terminal and unpolarised: nodes in sorted order
+            parasitics.append((kind, *sorted(tok[1:3]), *tok[3:]))
         else:
             raise ExtractError(f"{cell}: extracted element of unexpected kind: {' '.join(tok)}")
+    # Magic lists the parasitics in an order that changes from run to run; ngspice's
+    # matrix order (and, for the flops' 1 us leakage bench, whether the time step
+    # converges) follows it.  Sorted and renumbered, the netlist is the same every run.
+    counters = Counter()
+    for kind, *rest in sorted(parasitics):
+        out.append(f"{kind}{counters[kind]} " + " ".join(rest))
+        counters[kind] += 1
     # device checks against the schematic
     sc = Counter()
     ec = Counter()

@@ -284,6 +284,16 @@ def test_pex_function(pex_results, cell, corner):
     assert ok, msg
 
 
+def test_extraction_is_repeatable():
+    """Two extractions of a flop give the same netlist text (parasitics in a
+    canonical order: the Liberty regeneration compares numbers that depend on it)."""
+    cell = "palet_tspcsdet_1"
+    first = extracted(cell).read_text()
+    again = pex.extract(cell).read_text()
+    assert first == again
+    assert any(line.startswith("C0 ") for line in first.splitlines())
+
+
 def test_pex_not_a_noop():
     """The extracted inverter has parasitic capacitors, and its tt delay into 5 fF
     differs from the schematic's (by at least 1 %)."""

@@ -121,11 +121,29 @@ independent jobs in parallel threads (each tool is its own process):
   10 ps gave the same OUT values to 0.1 uV in twice the time.
 * the OpenROAD block (below).
 
-Why a slice: the whole bank extracts (Magic, device count and W equal to the schematic's)
-but its transient did not finish 1.5 ns in 900 s on this shared machine. The slice is the
-same tiler (`tiler.configure(4, 2)`: 4 words, 2 bits, 2 shifters, still pitch-matched),
-cells and wiring code, DRC- and LVS-checked in the same test. What it does not cover: the
-bit-line and clock-trunk length of 16 rows and the CLK_w fan-out of 8 flops instead of 2.
+Why a slice: the whole bank extracts (Magic; its device count and W equal the schematic's),
+but with wire R (7 408 devices, 20 812 R, 26 158 C) its transient did not finish 1.5 ns in
+18 CPU-minutes. The slice is the same tiler (`tiler.configure(4, 2)`: 4 words, 2 bits,
+2 shifters, still pitch-matched), with the same cells and wiring code, and it is DRC- and
+LVS-checked in the same test. What the slice does not cover: the bit-line and clock-trunk
+length of 16 rows, and the CLK_w fan-out of 8 flops instead of 2.
+
+### The whole bank (`make bank-sim-full`, not in `make test`)
+
+This run simulates all 16 x 8 after a lumped-C extraction, with node capacitance and no
+wire R: 7 408 devices and 26 158 C. The stimulus and the check against `views/palet_bank.v`
+are the slice's. Each corner takes about 50 minutes of ngspice. The results are in
+`reports/bank_full_sim.md`.
+
+| corner | read slot | result |
+|---|---|---|
+| tt | 3 ns | PASS: the 4 words (written on rise, fall, rise, fall) read back at full 3.3 V swing; OUT = 0 with OE low |
+| ss | 3 ns | FAIL: words 5, 10 and 15 are still switching when sampled at 2.85 ns (e.g. a bit at 0.88 V of 3.0 V) |
+| ss | 6 ns | see `reports/bank_full_sim.md` |
+
+So the whole bank reads slower than the slice. At ss its 16-row bit line, driven by one
+palet_tinv_1, and the up-shifter need more than 2.85 ns. The slice passes at 3 ns.
+OpenSTA says the same thing on the routed block (below).
 
 ## OpenROAD block of the bank (`python -m palet.block palet_bank`, `make block`)
 
