@@ -24,7 +24,7 @@ Proofs: the checks CI (`make test`) runs on the cell; CI passes only if every on
 
 | cell | function | sites x rows | signal pins | supply pins | delay r/f (ps) | energy r/f (fJ) | leakage (pW) | proofs in CI |
 |---|---|---|---|---|---|---|---|---|
-| `palet_buf_1` | buffer, drive 1.  X = !A (small stage), Y = !X | 5 x 1 | A (in), Y (out) | VDD, VSS | A→Y 118/120 | A→Y 4.11/7.90 | 94.08 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_buf_1` | buffer, drive 1.  X = !A (small stage), Y = !X | 5 x 1 | A (in), Y (out) | VDD, VSS | A→Y 118/120 | A→Y 4.11/7.90 | 94.07 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_buf_2` | buffer, drive 2.  X = !A (small stage), Y = !X with two output fingers. | 6 x 1 | A (in), Y (out) | VDD, VSS | A→Y 124/132 | A→Y 8.18/11.65 | 158.2 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_decap_4` | decoupling capacitor, 4 sites: long-channel MOS gates tied across the rails. | 4 x 1 | — | VDD, VSS | — | — | 586.5 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_dhfill_1` | filler for a double-height slot, 1 site(s): rails, the 1.2 V NWell band | 1 x 2 | — | VDD, VSS | — | — | 0 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
@@ -33,9 +33,9 @@ Proofs: the checks CI (`make test`) runs on the cell; CI passes only if every on
 | `palet_fill_1` | filler, 1 site(s): rails and wells only | 1 x 1 | — | VDD, VSS | — | — | 0 | DRC, LVS, abutment, PEX tt/ss, XOR |
 | `palet_fill_2` | filler, 2 site(s): rails and wells only | 2 x 1 | — | VDD, VSS | — | — | 0 | DRC, LVS, abutment, PEX tt/ss, XOR |
 | `palet_fill_4` | filler, 4 site(s): rails and wells only | 4 x 1 | — | VDD, VSS | — | — | 0 | DRC, LVS, abutment, PEX tt/ss, XOR |
-| `palet_fstspcdet_1` | FS-TSPC dual-edge-triggered D flip-flop, drive 1 (36 T). | 29 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 146/234; CLK↓→Q 263/155 | CLK→Q 23.39/25.90 | 533.5 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_fstspcdet_2` | FS-TSPC dual-edge-triggered D flip-flop, drive 2 (44 T). | 33 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 134/243; CLK↓→Q 288/141 | CLK→Q 34.94/39.86 | 705.2 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_inv_1` | inverter, drive 1.  Y = !A | 3 x 1 | A (in), Y (out) | VDD, VSS | A→Y 83/77 | A→Y 5.53/-1.12 | 51.3 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_fstspcdet_1` | FS-TSPC dual-edge-triggered D flip-flop, drive 1 (36 T). | 29 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 146/234; CLK↓→Q 263/155 | CLK→Q 23.42/25.90 | 533.5 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_fstspcdet_2` | FS-TSPC dual-edge-triggered D flip-flop, drive 2 (44 T). | 33 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 134/243; CLK↓→Q 288/141 | CLK→Q 34.91/39.86 | 705.3 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_inv_1` | inverter, drive 1.  Y = !A | 3 x 1 | A (in), Y (out) | VDD, VSS | A→Y 83/77 | A→Y 5.53/-1.12 | 51.32 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_inv_2` | inverter, drive 2 (two fingers sharing the drain Y).  Y = !A | 4 x 1 | A (in), Y (out) | VDD, VSS | A→Y 63/60 | A→Y 9.52/-3.06 | 102.6 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_isohi_1` | isolation, clamp high, 3.3 V domain: X = A \| !EN (on VDDH). | 23 x 2 | A (in), EN (in), X (out) | VDD, VDDH, VSS | A→X 171/209; EN→X 310/306 | A→X 34.00/117.80; EN→X 157.00/132.70 | 2.126 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_isolo_1` | isolation, clamp low, 3.3 V domain: X = A & EN (on VDDH). | 19 x 2 | A (in), EN (in), X (out) | VDD, VDDH, VSS | A→X 172/204; EN→X 173/229 | A→X 42.36/97.52; EN→X 41.41/119.40 | 1.655 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
@@ -43,12 +43,12 @@ Proofs: the checks CI (`make test`) runs on the cell; CI passes only if every on
 | `palet_lsup_1` | level up-shifter 1.2 V -> 3.3 V, drive 1.  X = A on VDDH. | 26 x 2 | A (in), X (out) | VDD, VDDH, VSS | A→X 391/608 | A→X -1.42/18.13; A→X 225.30/223.50 | 36.15 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_lsup_4` | level up-shifter 1.2 V -> 3.3 V, drive 4.  X = A on VDDH. | 33 x 2 | A (in), X (out) | VDD, VDDH, VSS | A→X 628/597 | A→X -1.59/18.32; A→X 424.90/441.70 | 39.23 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_lsupen_1` | enable level up-shifter 1.2 V -> 3.3 V, drive 1.  X = A & EN. | 27 x 2 | A (in), EN (in), X (out) | VDD, VDDH, VSS | A→X 583/647; EN→X 587/655 | A→X 15.98/21.87; A→X 238.80/229.40; EN→X 16.06/23.25; EN→X 239.10/229.70 | 94.44 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_sdet_1` | transmission-gate static dual-edge flop (schematic: palet_sdet_1.py). | 20 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 285/254; CLK↓→Q 236/301 | CLK→Q 7.37/18.60 | 348.9 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_sdet_2` | transmission-gate static dual-edge flop, x2 output (schematic: palet_sdet_2.py). | 21 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 245/254; CLK↓→Q 221/286 | CLK→Q 12.46/23.41 | 456 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_sdet_1` | transmission-gate static dual-edge flop (schematic: palet_sdet_1.py). | 20 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 285/254; CLK↓→Q 236/301 | CLK→Q 7.37/18.60 | 350.3 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_sdet_2` | transmission-gate static dual-edge flop, x2 output (schematic: palet_sdet_2.py). | 21 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 245/254; CLK↓→Q 221/286 | CLK→Q 12.46/23.41 | 455.9 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_tap` | row tap: substrate tie under VSS, NWell tie under VDD. | 2 x 1 | — | VDD, VSS | — | — | 0 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_tiehi` | tie-high.  MP (VDD, gate X) drives H; MN (VSS, gate H) holds X low. | 4 x 1 | H (out) | VDD, VSS | — | — | 22.55 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_tielo` | tie-low.  MN (VSS, gate X) drives L; MP (VDD, gate L) holds X high. | 4 x 1 | L (out) | VDD, VSS | — | — | 22.55 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_tinv_1` | tri-state inverter: Y = !A when E = 1, high impedance when E = 0. | 6 x 1 | A (in), E (in), Y (out) | VDD, VSS | A→Y 130/99 | A→Y 5.07/-0.82 | 69.47 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_tiehi` | tie-high.  MP (VDD, gate X) drives H; MN (VSS, gate H) holds X low. | 4 x 1 | H (out) | VDD, VSS | — | — | 22.56 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_tielo` | tie-low.  MN (VSS, gate X) drives L; MP (VDD, gate L) holds X high. | 4 x 1 | L (out) | VDD, VSS | — | — | 22.56 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_tinv_1` | tri-state inverter: Y = !A when E = 1, high impedance when E = 0. | 6 x 1 | A (in), E (in), Y (out) | VDD, VSS | A→Y 130/99 | A→Y 5.07/-0.82 | 69.45 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_tspcsdet_1` | TSPC static dual-edge flop (46 T), single height, 32 sites. | 32 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 148/242; CLK↓→Q 212/154 | CLK→Q 29.70/25.37 | 680.4 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_tspcsdet_2` | TSPC static dual-edge flop, x2 output (48 T), single height, 32 sites. | 32 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 150/244; CLK↓→Q 213/163 | CLK→Q 33.65/29.36 | 744.7 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_tspcsdet_2` | TSPC static dual-edge flop, x2 output (48 T), single height, 32 sites. | 32 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 150/244; CLK↓→Q 213/163 | CLK→Q 33.65/29.36 | 744.8 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_vddhtie` | 3.3 V NWell tie for a double-height slot or a shifter column: an NWell island on VDDH (NW.b1 from both sides), tied to the VDDH stripe, and substrate ties under both VSS rails (drawn by the cell kind). | 12 x 2 | — | VDD, VDDH, VSS | — | — | 0 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
