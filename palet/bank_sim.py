@@ -346,6 +346,7 @@ def evaluate(corner: str, res: dict, secs: float, keep: Path | None = None) -> d
         rows.append({"word": w, "t_ns": round(t * 1e9, 2), "expected": exp, "got": got, "ok": good,
                      "full_swing": full, "v": [round(v, 3) if v is not None else None for _, v in got_bits]})
     return {"corner": corner, "vdd": vdd, "vddh": vddh, "ok": ok, "sim_s": round(secs, 1),
+            "read_slot_ns": round(T_R * 1e9, 3),
             "t_sim_ns": round(tend * 1e9, 1), "edges": edges, "reads": rows}
 
 
@@ -365,16 +366,17 @@ def report_md(results: dict, info: dict) -> str:
          "* Stimulus: four words are written, alternately on rising and falling CLK edges. "
          "The clock keeps running, and each word is read back through RE and the "
          "palet_lsupen_1 column. A last read has OE low (isolation).",
-         f"* Write slots {T_W * 1e9:g} ns, read slots {T_R * 1e9:g} ns. Each OUT is sampled at 95 % of its read slot. A 1 must exceed 0.95 VDDH and a 0 "
+         f"* Write slots {T_W * 1e9:g} ns; each OUT is sampled at 95 % of its read slot (per row). A 1 must exceed 0.95 VDDH and a 0 "
          "must stay below 0.05 VDDH. The result must equal what views/palet_bank.v "
          "(Icarus) gives for the same stimulus.",
-         "", "| corner | VDD / VDDH | simulated | ngspice wall | writes (edge, word, data) | reads (word: expected / got) | result |",
-         "|---|---|---|---|---|---|---|"]
-    for c, r in results.items():
+         "", "| corner | read slot | VDD / VDDH | simulated | ngspice wall | writes (edge, word, data) | reads (word: expected / got) | result |",
+         "|---|---|---|---|---|---|---|---|"]
+    for r in results.values():
+        c = r["corner"]
         writes = ", ".join(f"{e} w{w}={d:#04x}" for e, w, d in r["edges"])
         reads = ", ".join(f"w{x['word']}: {x['expected']:#04x}/"
                           f"{'X' if x['got'] is None else format(x['got'], '#04x')}" for x in r["reads"])
-        L.append(f"| {c} | {r['vdd']} / {r['vddh']} V | {r['t_sim_ns']} ns | {r['sim_s']:.0f} s | {writes} | "
+        L.append(f"| {c} | {r['read_slot_ns']:g} ns | {r['vdd']} / {r['vddh']} V | {r['t_sim_ns']} ns | {r['sim_s']:.0f} s | {writes} | "
                  f"{reads} | {'PASS' if r['ok'] else 'FAIL'} |")
     return "\n".join(L) + "\n"
 

@@ -116,7 +116,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     cell_leakage_power : 12.19;
     leakage_power () {
       when : "!A&!EN";
-      value : 1.071;
+      value : 1.066;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -126,7 +126,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     }
     leakage_power () {
       when : "A&!EN";
-      value : 12.73;
+      value : 12.72;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -311,7 +311,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     cell_leakage_power : 10.34;
     leakage_power () {
       when : "!A&!EN";
-      value : 9.527;
+      value : 9.528;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -506,15 +506,15 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     level_shifter_type : HL;
     input_voltage_range (3, 3.6);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 63.42;
+    cell_leakage_power : 63.37;
     leakage_power () {
       when : "!A";
-      value : 78.58;
+      value : 78.53;
       related_pg_pin : "VDD";
     }
     leakage_power () {
       when : "A";
-      value : 48.26;
+      value : 48.22;
       related_pg_pin : "VDD";
     }
     pg_pin (VDD) {
@@ -533,7 +533,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
       input_signal_level : "VDDH"; /* no VDDH pin: the input swings to VDDH */
       level_shifter_data_pin : true;
       input_voltage_range (3, 3.6);
-      capacitance : 0.006719;
+      capacitance : 0.006718;
       rise_capacitance : 0.006703;
       fall_capacitance : 0.006734;
       max_transition : 0.5;
@@ -595,7 +595,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
           index_2 ("0.001, 0.01, 0.05");
           values ( \
             "-0.009257, -0.008835, -0.008841", \
-            "-0.01005, -0.009714, -0.00955", \
+            "-0.01004, -0.009707, -0.009543", \
             "-0.01067, -0.01061, -0.01043" \
           );
         }
@@ -618,10 +618,10 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 42.7;
+    cell_leakage_power : 42.67;
     leakage_power () {
       when : "!A";
-      value : 46.73;
+      value : 46.69;
       related_pg_pin : "VDD";
     }
     leakage_power () {
@@ -631,12 +631,12 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     }
     leakage_power () {
       when : "A";
-      value : 22.48;
+      value : 22.44;
       related_pg_pin : "VDD";
     }
     leakage_power () {
       when : "A";
-      value : 3.401;
+      value : 3.403;
       related_pg_pin : "VDDH";
     }
     pg_pin (VDD) {
@@ -765,10 +765,10 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 61.77;
+    cell_leakage_power : 61.74;
     leakage_power () {
       when : "!A";
-      value : 46.75;
+      value : 46.71;
       related_pg_pin : "VDD";
     }
     leakage_power () {
@@ -778,12 +778,12 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     }
     leakage_power () {
       when : "A";
-      value : 22.5;
+      value : 22.46;
       related_pg_pin : "VDD";
     }
     leakage_power () {
       when : "A";
-      value : 12.91;
+      value : 12.95;
       related_pg_pin : "VDDH";
     }
     pg_pin (VDD) {
@@ -912,7 +912,7 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 139;
+    cell_leakage_power : 138.9;
     leakage_power () {
       when : "!A&!EN";
       value : 166.9;
@@ -930,12 +930,12 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     }
     leakage_power () {
       when : "!A&EN";
-      value : 12.79;
+      value : 12.8;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
       when : "A&!EN";
-      value : 126.2;
+      value : 126.1;
       related_pg_pin : "VDD";
     }
     leakage_power () {
@@ -945,12 +945,12 @@ library (palet_hv_fast_1p32V_3p60V_m40C) {
     }
     leakage_power () {
       when : "A&EN";
-      value : 93.36;
+      value : 93.33;
       related_pg_pin : "VDD";
     }
     leakage_power () {
       when : "A&EN";
-      value : 3.427;
+      value : 3.335;
       related_pg_pin : "VDDH";
     }
     pg_pin (VDD) {

@@ -514,7 +514,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
     }
     leakage_power () {
       when : "A";
-      value : 68.22;
+      value : 68.21;
       related_pg_pin : "VDD";
     }
     pg_pin (VDD) {
@@ -618,10 +618,10 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 354.5;
+    cell_leakage_power : 354.4;
     leakage_power () {
       when : "!A";
-      value : 62.19;
+      value : 62.17;
       related_pg_pin : "VDD";
     }
     leakage_power () {
@@ -768,7 +768,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
     cell_leakage_power : 560.1;
     leakage_power () {
       when : "!A";
-      value : 62.19;
+      value : 62.17;
       related_pg_pin : "VDD";
     }
     leakage_power () {
@@ -915,7 +915,7 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
     cell_leakage_power : 649.2;
     leakage_power () {
       when : "!A&!EN";
-      value : 347.2;
+      value : 347.1;
       related_pg_pin : "VDD";
     }
     leakage_power () {
@@ -945,12 +945,12 @@ library (palet_hv_slow_1p08V_3p00V_125C) {
     }
     leakage_power () {
       when : "A&EN";
-      value : 683.9;
+      value : 683.8;
       related_pg_pin : "VDD";
     }
     leakage_power () {
       when : "A&EN";
-      value : 136.8;
+      value : 136.7;
       related_pg_pin : "VDDH";
     }
     pg_pin (VDD) {

@@ -113,10 +113,10 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     /* netlist: extracted */
     area : 83.46;
     is_isolation_cell : true;
-    cell_leakage_power : 2.126;
+    cell_leakage_power : 2.122;
     leakage_power () {
       when : "!A&!EN";
-      value : 1.03;
+      value : 1.025;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -126,12 +126,12 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     }
     leakage_power () {
       when : "A&!EN";
-      value : 1.919;
+      value : 1.914;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
       when : "A&EN";
-      value : 2.801;
+      value : 2.796;
       related_pg_pin : "VDDH";
     }
     pg_pin (VDD) {
@@ -506,15 +506,15 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     level_shifter_type : HL;
     input_voltage_range (3, 3.6);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 39.41;
+    cell_leakage_power : 39.39;
     leakage_power () {
       when : "!A";
-      value : 54.8;
+      value : 54.78;
       related_pg_pin : "VDD";
     }
     leakage_power () {
       when : "A";
-      value : 24.02;
+      value : 24.01;
       related_pg_pin : "VDD";
     }
     pg_pin (VDD) {
@@ -618,25 +618,25 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 36.15;
+    cell_leakage_power : 36.14;
     leakage_power () {
       when : "!A";
-      value : 23.89;
+      value : 23.87;
       related_pg_pin : "VDD";
     }
     leakage_power () {
       when : "!A";
-      value : 3.199;
+      value : 3.202;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
       when : "A";
-      value : 42.83;
+      value : 42.81;
       related_pg_pin : "VDD";
     }
     leakage_power () {
       when : "A";
-      value : 2.388;
+      value : 2.391;
       related_pg_pin : "VDDH";
     }
     pg_pin (VDD) {
@@ -768,22 +768,22 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     cell_leakage_power : 39.23;
     leakage_power () {
       when : "!A";
-      value : 23.87;
+      value : 23.86;
       related_pg_pin : "VDD";
     }
     leakage_power () {
       when : "!A";
-      value : 7.228;
+      value : 7.218;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
       when : "A";
-      value : 42.82;
+      value : 42.81;
       related_pg_pin : "VDD";
     }
     leakage_power () {
       when : "A";
-      value : 4.541;
+      value : 4.57;
       related_pg_pin : "VDDH";
     }
     pg_pin (VDD) {
@@ -912,35 +912,35 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 94.44;
+    cell_leakage_power : 94.4;
     leakage_power () {
       when : "!A&!EN";
-      value : 86.18;
+      value : 86.16;
       related_pg_pin : "VDD";
     }
     leakage_power () {
       when : "!A&!EN";
-      value : 3.196;
+      value : 3.197;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
       when : "!A&EN";
-      value : 86.09;
+      value : 86.07;
       related_pg_pin : "VDD";
     }
     leakage_power () {
       when : "!A&EN";
+      value : 3.199;
+      related_pg_pin : "VDDH";
+    }
+    leakage_power () {
+      when : "A&!EN";
+      value : 83.95;
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      when : "A&!EN";
       value : 3.195;
-      related_pg_pin : "VDDH";
-    }
-    leakage_power () {
-      when : "A&!EN";
-      value : 83.96;
-      related_pg_pin : "VDD";
-    }
-    leakage_power () {
-      when : "A&!EN";
-      value : 3.196;
       related_pg_pin : "VDDH";
     }
     leakage_power () {
@@ -950,7 +950,7 @@ library (palet_hv_typ_1p20V_3p30V_27C) {
     }
     leakage_power () {
       when : "A&EN";
-      value : 2.411;
+      value : 2.334;
       related_pg_pin : "VDDH";
     }
     pg_pin (VDD) {

@@ -131,7 +131,7 @@ length of 16 rows, and the CLK_w fan-out of 8 flops instead of 2.
 ### The whole bank (`make bank-sim-full`, not in `make test`)
 
 This run simulates all 16 x 8 after a lumped-C extraction, with node capacitance and no
-wire R: 7 408 devices and 26 158 C. The stimulus and the check against `views/palet_bank.v`
+wire R: 7 408 devices and 58 334 C. The stimulus and the check against `views/palet_bank.v`
 are the slice's. Each corner takes about 50 minutes of ngspice. The results are in
 `reports/bank_full_sim.md`.
 
@@ -139,7 +139,7 @@ are the slice's. Each corner takes about 50 minutes of ngspice. The results are 
 |---|---|---|
 | tt | 3 ns | PASS: the 4 words (written on rise, fall, rise, fall) read back at full 3.3 V swing; OUT = 0 with OE low |
 | ss | 3 ns | FAIL: words 5, 10 and 15 are still switching when sampled at 2.85 ns (e.g. a bit at 0.88 V of 3.0 V) |
-| ss | 6 ns | see `reports/bank_full_sim.md` |
+| ss | 6 ns | PASS: the same words and the isolated read, at full 3.0 V swing |
 
 So the whole bank reads slower than the slice. At ss its 16-row bit line, driven by one
 palet_tinv_1, and the up-shifter need more than 2.85 ns. The slice passes at 3 ns.

@@ -37,12 +37,12 @@ Proofs: the checks CI (`make test`) runs on the cell; CI passes only if every on
 | `palet_fstspcdet_2` | FS-TSPC dual-edge-triggered D flip-flop, drive 2 (44 T). | 33 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 134/243; CLK↓→Q 288/141 | CLK→Q 34.91/39.86 | 705.3 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_inv_1` | inverter, drive 1.  Y = !A | 3 x 1 | A (in), Y (out) | VDD, VSS | A→Y 83/77 | A→Y 5.53/-1.12 | 51.32 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_inv_2` | inverter, drive 2 (two fingers sharing the drain Y).  Y = !A | 4 x 1 | A (in), Y (out) | VDD, VSS | A→Y 63/60 | A→Y 9.52/-3.06 | 102.6 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_isohi_1` | isolation, clamp high, 3.3 V domain: X = A \| !EN (on VDDH). | 23 x 2 | A (in), EN (in), X (out) | VDD, VDDH, VSS | A→X 171/209; EN→X 310/306 | A→X 34.00/117.80; EN→X 157.00/132.70 | 2.126 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_isohi_1` | isolation, clamp high, 3.3 V domain: X = A \| !EN (on VDDH). | 23 x 2 | A (in), EN (in), X (out) | VDD, VDDH, VSS | A→X 171/209; EN→X 310/306 | A→X 34.00/117.80; EN→X 157.00/132.70 | 2.122 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_isolo_1` | isolation, clamp low, 3.3 V domain: X = A & EN (on VDDH). | 19 x 2 | A (in), EN (in), X (out) | VDD, VDDH, VSS | A→X 172/204; EN→X 173/229 | A→X 42.36/97.52; EN→X 41.41/119.40 | 1.655 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_lsdn_1` | level down-shifter 3.3 V -> 1.2 V, X = A (on VDD). | 15 x 2 | A (in), X (out) | VDD, VSS | A→X 100/340 | A→X -7.33/19.26 | 39.41 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_lsup_1` | level up-shifter 1.2 V -> 3.3 V, drive 1.  X = A on VDDH. | 26 x 2 | A (in), X (out) | VDD, VDDH, VSS | A→X 391/608 | A→X -1.42/18.13; A→X 225.30/223.50 | 36.15 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_lsdn_1` | level down-shifter 3.3 V -> 1.2 V, X = A (on VDD). | 15 x 2 | A (in), X (out) | VDD, VSS | A→X 100/340 | A→X -7.33/19.26 | 39.39 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_lsup_1` | level up-shifter 1.2 V -> 3.3 V, drive 1.  X = A on VDDH. | 26 x 2 | A (in), X (out) | VDD, VDDH, VSS | A→X 391/608 | A→X -1.42/18.13; A→X 225.30/223.50 | 36.14 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_lsup_4` | level up-shifter 1.2 V -> 3.3 V, drive 4.  X = A on VDDH. | 33 x 2 | A (in), X (out) | VDD, VDDH, VSS | A→X 628/597 | A→X -1.59/18.32; A→X 424.90/441.70 | 39.23 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
-| `palet_lsupen_1` | enable level up-shifter 1.2 V -> 3.3 V, drive 1.  X = A & EN. | 27 x 2 | A (in), EN (in), X (out) | VDD, VDDH, VSS | A→X 583/647; EN→X 587/655 | A→X 15.98/21.87; A→X 238.80/229.40; EN→X 16.06/23.25; EN→X 239.10/229.70 | 94.44 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
+| `palet_lsupen_1` | enable level up-shifter 1.2 V -> 3.3 V, drive 1.  X = A & EN. | 27 x 2 | A (in), EN (in), X (out) | VDD, VDDH, VSS | A→X 583/647; EN→X 587/655 | A→X 15.98/21.87; A→X 238.80/229.40; EN→X 16.06/23.25; EN→X 239.10/229.70 | 94.4 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_sdet_1` | transmission-gate static dual-edge flop (schematic: palet_sdet_1.py). | 20 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 285/254; CLK↓→Q 236/301 | CLK→Q 7.37/18.60 | 350.3 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_sdet_2` | transmission-gate static dual-edge flop, x2 output (schematic: palet_sdet_2.py). | 21 x 1 | CLK (in), D (in), Q (out) | VDD, VSS | CLK↑→Q 245/254; CLK↓→Q 221/286 | CLK→Q 12.46/23.41 | 455.9 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |
 | `palet_tap` | row tap: substrate tie under VSS, NWell tie under VDD. | 2 x 1 | — | VDD, VSS | — | — | 0 | DRC, LVS, abutment, PEX tt/ss, routed, XOR |

@@ -12,11 +12,11 @@ Delays from A at VDD/2 to X at VDDH/2.  palet_lsupen_1 with EN = 1.  Lowest VDD:
 
 | cell | corner | X low [mV] | X high [V] (VDDH) | tPLH [ps] | tPHL [ps] | I(VDD) A=0 / A=1 [pA] | I(VDDH) A=0 / A=1 [pA] | lowest VDD [V] |
 |---|---|---|---|---|---|---|---|---|
-| palet_lsup_1 | tt | 0.000 | 3.3 (3.3) | 370 | 595 | 19.9 / 35.7 | 0.969 / 0.697 | 0.912 |
-| palet_lsup_1 | ss | 0.000 | 3 (3.0) | 902 | 1194 | 57.6 / 288 | 66.4 / 45.6 | 0.919 |
-| palet_lsup_4 | tt | 0.000 | 3.3 (3.3) | 606 | 583 | 19.9 / 35.7 | 2.19 / 1.38 | 0.912 |
-| palet_lsup_4 | ss | 0.000 | 3 (3.0) | 1163 | 1251 | 57.6 / 288 | 155 / 93.7 | 0.919 |
-| palet_lsupen_1 | tt | 0.000 | 3.3 (3.3) | 568 | 629 | 88.7 / 109 | 0.970 / 0.752 | 0.912 |
+| palet_lsup_1 | tt | 0.000 | 3.3 (3.3) | 370 | 595 | 19.9 / 35.7 | 0.968 / 0.673 | 0.912 |
+| palet_lsup_1 | ss | 0.000 | 3 (3.0) | 902 | 1194 | 57.6 / 288 | 66.4 / 45.5 | 0.919 |
+| palet_lsup_4 | tt | 0.000 | 3.3 (3.3) | 606 | 583 | 19.9 / 35.7 | 2.19 / 1.35 | 0.912 |
+| palet_lsup_4 | ss | 0.000 | 3 (3.0) | 1163 | 1251 | 57.6 / 288 | 155 / 93.6 | 0.919 |
+| palet_lsupen_1 | tt | 0.000 | 3.3 (3.3) | 568 | 629 | 88.7 / 109 | 0.970 / 0.729 | 0.912 |
 | palet_lsupen_1 | ss | 0.000 | 3 (3.0) | 1225 | 1246 | 393 / 637 | 66.4 / 45.6 | 0.919 |
 
 Over the supply range: the four corners of VDD 1.08-1.32 V x VDDH 3.0-3.6 V:
@@ -61,7 +61,7 @@ Truth table: hvbench.iso_truth walks (A, EN) through all four states twice, VDD 
 
 | cell | corner | X low [mV] | X high [V] (VDDH) | A->X rise / fall [ps] | EN->X rise / fall [ps] | static I(VDDH) X=0 / X=1 [pA] | max I(VDDH) 9-10 ns after a change [pA] | truth at VDDH 3.0 / 3.3 / 3.6 |
 |---|---|---|---|---|---|---|---|---|
-| palet_isohi_1 | tt | 0.000 | 3.3 (3.3) | 162 / 197 | 297 / 296 | 0.834 / 0.849 | 2753 | pass / pass / pass |
+| palet_isohi_1 | tt | 0.000 | 3.3 (3.3) | 162 / 197 | 297 / 296 | 0.834 / 0.847 | 2753 | pass / pass / pass |
 | palet_isohi_1 | ss | 0.000 | 3 (3.0) | 236 / 293 | 440 / 434 | 60.7 / 63.4 | 3940 | pass / pass / pass |
 | palet_isolo_1 | tt | 0.000 | 3.3 (3.3) | 164 / 190 | 169 / 215 | 0.510 / 0.622 | 3318 | pass / pass / pass |
 | palet_isolo_1 | ss | 0.000 | 3 (3.0) | 245 / 281 | 255 / 318 | 36.4 / 45.3 | 4194 | pass / pass / pass |
