@@ -18,9 +18,6 @@ from __future__ import annotations
 import importlib.util
 import itertools
 import os
-import re
-import shutil
-import subprocess
 import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

@@ -1,13 +1,11 @@
 """Liberty views (palet.liberty): read by OpenSTA without warnings, dual-edge
 timing seen by STA, tables re-simulated, a damaged table caught, committed
 files equal to regenerated ones."""
-import os
 import random
 import re
 import shutil
 import subprocess
 import sys
-import time
 
 import pytest
 

@@ -21,7 +21,6 @@ exists in the good one), so a no-op damage cannot pass.
 from __future__ import annotations
 
 import concurrent.futures as cf
-import os
 import re
 
 import klayout.db as db

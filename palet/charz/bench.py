@@ -19,7 +19,6 @@ Functions (corner = 'tt' | 'ss' | 'ff', see sim.CORNERS):
 from __future__ import annotations
 
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from typing import Dict, List, Optional, Sequence, Tuple
 

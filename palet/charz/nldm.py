@@ -24,10 +24,6 @@ from __future__ import annotations
 from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
-import os
-import shutil
-import subprocess
-import tempfile
 
 from . import sim
 from .sim import CORNERS, corner_header, subckt_ports
