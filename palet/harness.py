@@ -315,33 +315,40 @@ def rails_only_check(gds: Path, top: str) -> tuple[bool, str]:
 # ------------------------------------------------------------------ sign-off jobs
 
 def _job(cell: str, step: str, gds: Path, top: str) -> tuple[str, str, bool, str]:
-    """One sign-off step on a layout made beforehand (jobs never write shared files)."""
+    """One LVS step on a layout made beforehand (jobs never write shared files)."""
     from . import signoff
     try:
-        if step == "drc":
-            r = signoff.run_drc(gds, top, BUILD / "signoff" / cell / "drc")
-            return cell, step, r.clean, r.summary()
-        if step == "lvs" and not load_info(cell)["devices"]:
+        if step != "lvs":
+            raise ValueError(f"{step}: DRC steps run on sheets (_sheet_job)")
+        if not load_info(cell)["devices"]:
             ok, msg = rails_only_check(gds, top)
             return cell, step, ok, msg
-        if step == "lvs":
-            cdl = BUILD / "ctx" / f"{top}.cdl"
-            r = signoff.run_lvs(gds, cdl, top, BUILD / "signoff" / cell / "lvs")
-            return cell, step, r.match, r.summary()
-        if step == "abut":
-            r = signoff.run_drc(gds, top, BUILD / "signoff" / cell / "abut")
-            return cell, step, r.clean, r.summary()
-        raise ValueError(step)
+        cdl = BUILD / "ctx" / f"{top}.cdl"
+        r = signoff.run_lvs(gds, cdl, top, BUILD / "signoff" / cell / "lvs")
+        return cell, step, r.match, r.summary()
     except Exception as e:  # a tool that cannot run fails the step, never passes it
         return cell, step, False, f"error: {e}"
 
 
+def _sheet_job(n: int, entries: list) -> list[tuple[str, str, bool, str]]:
+    """The DRC and abutment layouts of several cells on one sheet (signoff.run_drc_sheet)."""
+    from . import signoff
+    try:
+        res = signoff.run_drc_sheet(entries, f"palet_sheet{n}", BUILD / "signoff" / "sheets" / f"sheet{n}")
+    except Exception as e:  # a tool that cannot run fails every step on the sheet
+        return [(e_.key[0], e_.key[1], False, f"error: {e}") for e_ in entries]
+    return [(k[0], k[1], r.clean, r.summary() + f" [on sheet {n}]") for k, r in res.items()]
+
+
 def signoff_cells(cells: list[str], jobs: int | None = None, steps=("drc", "lvs", "abut")) -> dict:
+    """Every step of every cell.  LVS runs per cell; the DRC of the contexts and of
+    the abutment arrays runs on sheets (signoff.run_drc_sheet), as many as there are
+    workers, so the kit deck's fixed cost is paid once per worker, not once per layout."""
+    from . import signoff
     work = [(c, s) for c in cells for s in steps]
     jobs = jobs or ncores()
     results = {}
     t0 = time.time()
-    print(f"sign-off: {len(work)} steps on {len(cells)} cells, {jobs} in parallel", flush=True)
     layouts = {}
     for c in cells:                       # build every context once, before any job runs
         try:
@@ -352,21 +359,42 @@ def signoff_cells(cells: list[str], jobs: int | None = None, steps=("drc", "lvs"
         except Exception as e:
             for st in steps:
                 layouts[(c, st)] = (None, f"error building the layout: {e}")
+    drc_keys = [k for k in work if k[1] in ("drc", "abut") and layouts[k][0] is not None]
+    # sheets balanced by GDS size (a stand-in for the deck's work), largest first
+    drc_keys.sort(key=lambda k: -layouts[k][0].stat().st_size)
+    n_sheets = max(1, min(jobs, len(drc_keys) // 4)) if drc_keys else 0
+    sheets = [[] for _ in range(n_sheets)]
+    load = [0] * n_sheets
+    for k in drc_keys:
+        i = load.index(min(load))
+        gds, top = layouts[k]
+        sheets[i].append(signoff.SheetEntry(k, gds, top))
+        load[i] += gds.stat().st_size
+    n_lvs = sum(1 for k in work if k[1] == "lvs")
+    print(f"sign-off: {len(work)} steps on {len(cells)} cells, {jobs} in parallel "
+          f"({len(drc_keys)} DRC layouts on {n_sheets} sheets, {n_lvs} LVS)", flush=True)
     with cf.ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = {}
+        for n, entries in enumerate(sheets):
+            futs[ex.submit(_sheet_job, n, entries)] = [e.key for e in entries]
         for c, st in work:
             gds, top = layouts[(c, st)]
             if gds is None:
                 results[(c, st)] = (False, top)
                 print(f"{c} {st}: FAIL\n    {top}", flush=True)
                 continue
-            futs[ex.submit(_job, c, st, gds, top)] = (c, st)
-        for k, f in enumerate(cf.as_completed(futs), 1):
-            cell, step, ok, msg = f.result()
-            results[(cell, step)] = (ok, msg)
-            print(f"[{k}/{len(futs)}] {cell} {step}: {'PASS' if ok else 'FAIL'}"
-                  f" ({len(futs) - k} remain, {time.time() - t0:.0f} s)"
-                  + ("" if ok else f"\n    {msg}"), flush=True)
+            if st == "lvs":
+                futs[ex.submit(_job, c, st, gds, top)] = [(c, st)]
+        total = sum(len(v) for v in futs.values())
+        k = 0
+        for f in cf.as_completed(futs):
+            out = f.result()
+            for cell, step, ok, msg in (out if isinstance(out, list) else [out]):
+                k += 1
+                results[(cell, step)] = (ok, msg)
+                print(f"[{k}/{total}] {cell} {step}: {'PASS' if ok else 'FAIL'}"
+                      f" ({total - k} remain, {time.time() - t0:.0f} s)"
+                      + ("" if ok else f"\n    {msg}"), flush=True)
     return results
 
 

@@ -218,6 +218,135 @@ def run_drc(gds, topcell: str, run_dir) -> DrcResult:
     return res
 
 
+# ---------------------------------------------------------------- DRC sheets
+# The kit deck costs about 17 s per run before it has looked at a single shape
+# (measured on palet_inv_1's context: 17.8 s; all 56 cell contexts and abutment
+# arrays on one sheet: 97 s).  A sheet places many layouts far apart in one GDS,
+# each flattened into a cell of its own, runs the deck once, and gives every
+# marker back to the layout it lies in.
+
+SHEET_GAP_UM = 50.0     # between layouts on a sheet: more than any rule's reach (LU.a 20 um)
+
+
+@dataclass
+class SheetEntry:
+    key: object          # what the caller calls this layout, e.g. (cell, step)
+    gds: Path
+    topcell: str
+
+
+def build_sheet(entries: List[SheetEntry], out_gds: Path, name: str) -> Dict[str, object]:
+    """Write `out_gds` with top cell `name`: entry i flattened into cell R<i>,
+    rows of layouts SHEET_GAP_UM apart.  Returns {region cell name: key}."""
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+    gap = round(SHEET_GAP_UM * 1000)
+    width = 600_000
+    x = y = row_h = 0
+    regions: Dict[str, object] = {}
+    for i, e in enumerate(entries):
+        src = kdb.Layout()
+        src.read(str(_check_input(e.gds, "GDS")))
+        sc = src.cell(e.topcell)
+        if sc is None:
+            raise SignoffRunError(f"{e.gds}: no top cell {e.topcell}")
+        if abs(src.dbu - ly.dbu) > 1e-12:
+            raise SignoffRunError(f"{e.gds}: database unit {src.dbu}, the sheet's is {ly.dbu}")
+        sc.flatten(-1, True)
+        rname = f"R{i}"
+        rc = ly.create_cell(rname)
+        for li in src.layer_indexes():
+            info = src.get_info(li)
+            rc.shapes(ly.layer(info)).insert(sc.shapes(li))
+        bb = rc.bbox()
+        if bb.empty():
+            raise SignoffRunError(f"{e.gds}: {e.topcell} is empty")
+        if x > 0 and x + bb.width() > width:
+            x, y, row_h = 0, y + row_h + gap, 0
+        top.insert(kdb.CellInstArray(rc.cell_index(), kdb.Trans(kdb.Vector(x - bb.left, y - bb.bottom))))
+        x += bb.width() + gap
+        row_h = max(row_h, bb.height())
+        regions[rname] = e.key
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out_gds.with_suffix(".tmp.gds")
+    ly.write(str(tmp))
+    tmp.replace(out_gds)
+    return regions
+
+
+def sheet_violations(report: Path, regions: Dict[str, object], layout_gds: Path,
+                     top: str) -> Dict[object, Dict[str, int]]:
+    """Violation counts per rule for each region of a sheet.  A marker belongs to
+    the region cell it is reported in; a marker reported in the sheet's top cell
+    goes to the region whose box (grown by half the gap) holds it.  A marker in
+    no region raises SignoffRunError: nothing is dropped."""
+    import klayout.db as kdb
+    import klayout.rdb as rdb
+
+    ly = kdb.Layout()
+    ly.read(str(layout_gds))
+    half = round(SHEET_GAP_UM * 500)
+    boxes = []
+    for inst in ly.cell(top).each_inst():
+        rname = ly.cell(inst.cell_index).name
+        boxes.append((rname, inst.bbox().enlarged(half, half)))
+    dbu = ly.dbu
+    out: Dict[object, Dict[str, int]] = {k: {} for k in regions.values()}
+    rep = rdb.ReportDatabase("")
+    rep.load(str(report))
+    for item in rep.each_item():
+        cat = rep.category_by_id(item.category_id())
+        rule = (cat.name().strip("'\"") or cat.path()) if cat else f"category#{item.category_id()}"
+        cname = rep.cell_by_id(item.cell_id()).name()
+        if cname in regions:
+            owner = cname
+        else:
+            owner = None
+            for v in item.each_value():
+                b = _value_box(v)
+                if b is None:
+                    continue
+                c = kdb.Point(round(b.center().x / dbu), round(b.center().y / dbu))
+                hits = [r for r, bx in boxes if bx.contains(c)]
+                if len(hits) == 1:
+                    owner = hits[0]
+                    break
+            if owner is None:
+                raise SignoffRunError(f"DRC sheet {top}: a {rule} marker in cell {cname} lies in no "
+                                      f"region ({report})")
+        d = out[regions[owner]]
+        d[rule] = d.get(rule, 0) + 1
+    return out
+
+
+def _value_box(v):
+    for test, get in (("is_polygon", "polygon"), ("is_edge_pair", "edge_pair"), ("is_box", "box"),
+                      ("is_edge", "edge"), ("is_path", "path")):
+        if getattr(v, test)():
+            return getattr(v, get)().bbox()
+    return None
+
+
+def run_drc_sheet(entries: List[SheetEntry], name: str, run_dir) -> Dict[object, DrcResult]:
+    """The kit DRC (run_drc) once on a sheet of `entries`; one DrcResult per entry key,
+    each with only the violations inside that entry's layout."""
+    run_dir = Path(run_dir).resolve()
+    sheet_gds = run_dir.parent / f"{name}.gds"
+    regions = build_sheet(entries, sheet_gds, name)
+    res = run_drc(sheet_gds, name, run_dir)
+    per = sheet_violations(res.report, regions, sheet_gds, name)
+    found = sum(sum(d.values()) for d in per.values())
+    if found != res.total:
+        raise SignoffRunError(f"DRC sheet {name}: {res.total} markers in the report, {found} assigned")
+    return {e.key: DrcResult(e.topcell, run_dir, res.report, dict(sorted(per[e.key].items())),
+                             1 if per[e.key] else 0, res.seconds)
+            for e in entries}
+
+
 # ---------------------------------------------------------------- LVS
 
 

@@ -47,6 +47,14 @@ def test_drc_catches_spacing_cut(built_cells, tmp_path):
     ly.write(str(out))
     res = signoff.run_drc(out, top, tmp_path / "drc")
     assert not res.clean and "M1.b" in res.violations, res.summary()
+    # the same damage on a DRC sheet (how test_cell_signoff runs), beside the intact
+    # context: the violation is given to the damaged copy, and only to it
+    good, _ = harness.context_gds("palet_inv_1")
+    sheet = signoff.run_drc_sheet([signoff.SheetEntry("intact", good, top),
+                                   signoff.SheetEntry("damaged", out, top)],
+                                  "damage_sheet", tmp_path / "sheet")
+    assert "M1.b" in sheet["damaged"].violations, sheet["damaged"].summary()
+    assert sheet["intact"].clean, sheet["intact"].summary()
 
 
 @pytest.mark.slow
