@@ -334,7 +334,8 @@ def _sheet_job(n: int, entries: list) -> list[tuple[str, str, bool, str]]:
     """The DRC and abutment layouts of several cells on one sheet (signoff.run_drc_sheet)."""
     from . import signoff
     try:
-        res = signoff.run_drc_sheet(entries, f"palet_sheet{n}", BUILD / "signoff" / "sheets" / f"sheet{n}")
+        res = signoff.run_drc_sheet(entries, f"palet_sheet{n}", BUILD / "signoff" / "sheets" / f"sheet{n}",
+                                     threads=1)   # the sheets themselves run in parallel
     except Exception as e:  # a tool that cannot run fails every step on the sheet
         return [(e_.key[0], e_.key[1], False, f"error: {e}") for e_ in entries]
     return [(k[0], k[1], r.clean, r.summary() + f" [on sheet {n}]") for k, r in res.items()]

@@ -177,7 +177,11 @@ def _klayout_crashed(log: Path) -> bool:
     return "exit status 11" in text or "exit status -11" in text or "Segmentation fault" in text
 
 
-def run_drc(gds, topcell: str, run_dir) -> DrcResult:
+def run_drc(gds, topcell: str, run_dir, threads: Optional[int] = None) -> DrcResult:
+    """threads: KLayout threads of the deck (run_drc.py's --density_thr, which the
+    maximal deck also takes for its own threads(); None: the kit's default, every
+    CPU).  Runs that go in parallel pass 1: one sheet took 86 s on one thread and
+    77 s on six."""
     script = kit_script(DRC_REL)
     py = python_exe()
     gds = _check_input(gds, "GDS")
@@ -189,7 +193,7 @@ def run_drc(gds, topcell: str, run_dir) -> DrcResult:
     cmd = [
         py, str(script), f"--path={gds}", f"--topcell={topcell}",
         f"--run_dir={run_dir}", "--no_density",
-    ]
+    ] + ([f"--density_thr={int(threads)}"] if threads else [])
     rc, secs = _run(cmd, run_dir, "palet_drc.log")
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if not reports and _klayout_crashed(run_dir / "palet_drc.log"):
@@ -331,13 +335,14 @@ def _value_box(v):
     return None
 
 
-def run_drc_sheet(entries: List[SheetEntry], name: str, run_dir) -> Dict[object, DrcResult]:
+def run_drc_sheet(entries: List[SheetEntry], name: str, run_dir,
+                  threads: Optional[int] = None) -> Dict[object, DrcResult]:
     """The kit DRC (run_drc) once on a sheet of `entries`; one DrcResult per entry key,
     each with only the violations inside that entry's layout."""
     run_dir = Path(run_dir).resolve()
     sheet_gds = run_dir.parent / f"{name}.gds"
     regions = build_sheet(entries, sheet_gds, name)
-    res = run_drc(sheet_gds, name, run_dir)
+    res = run_drc(sheet_gds, name, run_dir, threads)
     per = sheet_violations(res.report, regions, sheet_gds, name)
     found = sum(sum(d.values()) for d in per.values())
     if found != res.total:

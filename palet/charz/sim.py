@@ -213,20 +213,23 @@ def _ngspice(work: Path, env: dict, timeout: float = 1800) -> subprocess.Complet
 
 
 def run_deck(deck: str, names: Iterable[str], keep: Optional[Path] = None, *,
-             threads: Optional[int] = None, timeout: float = 1800) -> Dict[str, Optional[float]]:
+             threads: int = 1, timeout: float = 1800) -> Dict[str, Optional[float]]:
     """Run a deck in batch mode; return {meas name: value, or None if failed}.
-    threads: OpenMP threads of the one ngspice (None = ngspice's default of 2;
-    benches that run one deck per core pass 1).  The one ngspice runner of the
-    project: palet.charz.nldm, palet.hvbench and palet.bank_sim call it."""
+    threads: OpenMP threads of the one ngspice.  One by default: the benches run
+    one deck per core, and ngspice 45's OpenMP threads spin at their barriers, so
+    two-thread decks on a busy machine crawl (measured: four Fig. 14 functional
+    decks on 2 cores took 655-699 s with ngspice's default of 2 threads, 10-22 s
+    with 1).  The one ngspice runner of the project: palet.charz.nldm,
+    palet.hvbench and palet.bank_sim call it."""
     names = list(names)
     work = Path(tempfile.mkdtemp(prefix="charz_"))
     try:
-        init = spiceinit_text() + (f"set num_threads={threads}\n" if threads else "")
-        (work / ".spiceinit").write_text(init)
+        if int(threads) < 1:
+            raise ValueError(f"threads must be at least 1, not {threads}")
+        (work / ".spiceinit").write_text(spiceinit_text() + f"set num_threads={int(threads)}\n")
         (work / "deck.cir").write_text(deck)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-        if threads:
-            env["OMP_NUM_THREADS"] = str(threads)
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT),
+                   OMP_NUM_THREADS=str(int(threads)), OMP_WAIT_POLICY="PASSIVE")
         p = _ngspice(work, env, timeout)
         out = p.stdout + "\n" + p.stderr
         if keep:
