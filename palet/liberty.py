@@ -157,8 +157,10 @@ def _call_kw(fn, args, kw):
 # --------------------------------------------------------------------------
 # characterisation jobs
 # --------------------------------------------------------------------------
-def _jobs(cells: Sequence[str], corner: str, nets: Dict[str, Netlist]) -> list:
-    """(cost estimate, key, label, fn, args); key = (cell, corner, what...)."""
+def _jobs(cells: Sequence[str], corner: str, nets: Dict[str, Netlist],
+          seeds: Optional[dict] = None) -> list:
+    """(cost estimate, key, label, fn, args); key = (cell, corner, what...).
+    seeds: key -> expected setup/hold value (constraint_seeds), checked first."""
     from palet.charz import bench, nldm, tristate
     from palet.charz.sim import Dut
 
@@ -184,8 +186,12 @@ def _jobs(cells: Sequence[str], corner: str, nets: Dict[str, Netlist]) -> list:
                 jobs.append((1, (c, corner, "leak"), "leakage", nldm.dc_leakage, (sp, c, corner, [])))
         elif c in DET:
             for kind, edge, v in CON_CASES:
-                jobs.append((30, (c, corner, "con", kind, edge, v), f"{kind} {edge} D={v}",
-                             nldm.constraint, (sp, c, corner, kind, edge, v, CON_SLEW, CON_LOAD)))
+                key = (c, corner, "con", kind, edge, v)
+                seed = (seeds or {}).get(key)
+                jobs.append((5 if seed is not None else 30, key,
+                             f"{kind} {edge} D={v}" + (" (seeded)" if seed is not None else ""),
+                             nldm.constraint,
+                             (sp, c, corner, kind, edge, v, CON_SLEW, CON_LOAD, seed)))
             for k, s in enumerate(SLEWS):
                 jobs.append((10, (c, corner, "ftab", k), f"clock-to-Q tables slew {s * 1e9:g} ns",
                              nldm.flop_tables, (sp, c, corner, s, LOADS)))
@@ -229,14 +235,16 @@ def _cache_file(key, fn, args, nets: Dict[str, Netlist]) -> Path:
 def characterize(cells: Sequence[str], corners: Sequence[str], jobs: Optional[int] = None,
                  use_extracted: bool = True, log=sys.stderr,
                  cache: bool = False, job_fn=None,
-                 nets: Optional[Dict[str, Netlist]] = None) -> Tuple[dict, Dict[str, Netlist], float]:
+                 nets: Optional[Dict[str, Netlist]] = None,
+                 seeds: Optional[dict] = None) -> Tuple[dict, Dict[str, Netlist], float]:
     """Run every simulation of `cells` x `corners` on `jobs` workers (default
     nproc); job_fn(cells, corner, nets) lists the jobs (default _jobs).
     cache: reuse results of identical jobs from build/liberty/cache (same
     netlist bytes, arguments and bench sources).  A failing job stops the
     run (pending jobs are cancelled) and is re-raised.  Returns (results by
     key, netlists, wall seconds).  nets: netlists already taken (netlist_for),
-    e.g. snapshots made before other work started rebuilding the cells."""
+    e.g. snapshots made before other work started rebuilding the cells.
+    seeds: passed to the default job list (constraint_seeds)."""
     import pickle
     t0 = time.time()
     nets = {c: (nets or {}).get(c) or netlist_for(c, use_extracted) for c in cells}
@@ -246,7 +254,7 @@ def characterize(cells: Sequence[str], corners: Sequence[str], jobs: Optional[in
               + (f" ({n.note})" if n.note else ""), file=log, flush=True)
     todo = []
     for corner in corners:
-        todo += (job_fn or _jobs)(cells, corner, nets)
+        todo += job_fn(cells, corner, nets) if job_fn else _jobs(cells, corner, nets, seeds)
     todo.sort(key=lambda j: -j[0])  # longest first
     workers = jobs or ncores()
     res = {}
@@ -702,12 +710,43 @@ def lib_path(corner: str, out_dir: Union[str, Path] = VIEWS) -> Path:
     return Path(out_dir) / f"{LIBS[corner][0]}.lib"
 
 
+def constraint_seeds(corners: Sequence[str], lib_dir: Union[str, Path] = VIEWS) -> dict:
+    """The setup/hold values of the DET flops in the Liberty files of `lib_dir`,
+    keyed like the constraint jobs: (cell, corner, "con", kind, edge, v) -> s.
+    A missing file or value gives no seed (the search then starts from scratch)."""
+    seeds = {}
+    for corner in corners:
+        p = lib_path(corner, lib_dir)
+        if not p.exists():
+            continue
+        lib = parse_liberty(p.read_text())
+        for cell in lib.sub("cell"):
+            name = cell.args[0]
+            if name not in DET:
+                continue
+            for kind, edge, v in CON_CASES:
+                ttype = f"{kind}_{'rising' if edge == 'rise' else 'falling'}"
+                try:
+                    t = timing_group(lib, name, "D", "CLK", ttype)
+                    vals = numbers(next(x for k, x in t.sub(f"{'rise' if v else 'fall'}_constraint")[0].attrs
+                                        if k == "values"))
+                except (StopIteration, IndexError, KeyError, LookupError):
+                    continue
+                if vals:
+                    seeds[(name, corner, "con", kind, edge, v)] = vals[0] * 1e-9
+    return seeds
+
+
 def generate(corners: Sequence[str], out_dir: Union[str, Path] = VIEWS,
              cells: Sequence[str] = CELLS, jobs: Optional[int] = None,
              use_extracted: bool = True, log=sys.stderr,
-             cache: bool = False, nets: Optional[Dict[str, Netlist]] = None) -> Tuple[List[Path], float]:
-    """Characterise and write one file per corner; returns (paths, wall seconds)."""
-    res, nets, wall = characterize(cells, corners, jobs, use_extracted, log, cache, nets=nets)
+             cache: bool = False, nets: Optional[Dict[str, Netlist]] = None,
+             seeds: Optional[dict] = None) -> Tuple[List[Path], float]:
+    """Characterise and write one file per corner; returns (paths, wall seconds).
+    seeds: setup/hold values to check first (constraint_seeds); the numbers
+    written are the same with or without them (palet.charz.nldm.constraint)."""
+    res, nets, wall = characterize(cells, corners, jobs, use_extracted, log, cache, nets=nets,
+                                   seeds=seeds)
     out = []
     for corner in corners:
         p = lib_path(corner, out_dir)
@@ -987,6 +1026,8 @@ def main(argv=None) -> int:
     ap.add_argument("--schematic", action="store_true", help="do not try palet.extract")
     ap.add_argument("--cache", action="store_true",
                     help="reuse identical jobs' results from build/liberty/cache (off by default)")
+    ap.add_argument("--seed", action="store_true",
+                    help="check the setup/hold values of views/ first (same numbers, fewer decks)")
     ap.add_argument("--compare", action="store_true",
                     help="compare the written files with the ones in views/ (exit 1 on a difference)")
     ap.add_argument("cells", nargs="*", default=None)
@@ -996,8 +1037,9 @@ def main(argv=None) -> int:
     cells = sorted(a.cells) if a.cells else CELLS
     for d in check_kit_conventions():
         print(f"note: convention differs from the kit's Liberty: {d}", file=sys.stderr)
+    seeds = constraint_seeds(corners) if a.seed else None
     paths, wall = generate(corners, a.out_dir, cells, a.jobs, not a.schematic,
-                           cache=a.cache)
+                           cache=a.cache, seeds=seeds)
     for p in paths:
         print(f"wrote {p}")
     print(f"characterisation wall time {wall:.1f} s with {a.jobs or ncores()} workers")

@@ -4,7 +4,14 @@ the background as soon as pytest has collected that test (tests/conftest.py).
 The netlists are taken first, synchronously, into a private folder
 (build/liberty/regen_net/): other tests rebuild and re-extract the same cells while
 the ngspice runs go on.  The characterisation itself (ngspice processes) then overlaps
-the serial tests, and the test waits for it.  The log is build/liberty/regen.log."""
+the serial tests, and the test waits for it.  The log is build/liberty/regen.log.
+
+Every cell at every corner is characterised again, on any number of cores.  The
+flops' setup/hold searches start from the committed values (palet.liberty.
+constraint_seeds): a value lies on palet.charz.nldm.CON_GRID, and pass/fail at a
+grid point does not depend on the search, so checking the committed value's two
+grid points gives the number the full bisection gives; where they do not bracket
+it, the bisection runs and its (different) number fails the comparison."""
 from __future__ import annotations
 
 import shutil
@@ -14,7 +21,7 @@ from concurrent.futures import Future, ThreadPoolExecutor
 from palet import liberty as L
 from palet import ncores
 
-FULL_REGEN_CORES = 8      # below this, the flops' ss/ff tables are left to the arc re-simulation
+CORNERS = ["tt", "ss", "ff"]
 OUT = L.BUILD / "views"
 NET_DIR = L.BUILD / "liberty" / "regen_net"
 LOG = L.BUILD / "liberty" / "regen.log"
@@ -36,17 +43,14 @@ def take_netlists() -> dict:
 
 def _regenerate(nets: dict) -> dict:
     t0 = time.time()
+    seeds = L.constraint_seeds(CORNERS, L.VIEWS)
     with open(LOG, "w") as log:
-        paths, _ = L.generate(["tt"], OUT, L.CELLS, log=log, nets=nets)
-        if ncores() >= FULL_REGEN_CORES:
-            cells_ssff = L.CELLS
-        else:   # 2/3 of the CPU time is the flops' setup/hold at ss and ff
-            cells_ssff = [c for c in L.CELLS if c not in L.DET]
-        p2, _ = L.generate(["ss", "ff"], OUT, cells_ssff, log=log, nets=nets)
-        print(f"regenerated {len(L.CELLS)} cells at tt, {len(cells_ssff)} at ss/ff in "
-              f"{time.time() - t0:.0f} s", file=log)
-    return {"tt": (paths[0], L.CELLS), "ss": (p2[0], cells_ssff), "ff": (p2[1], cells_ssff),
-            "seconds": round(time.time() - t0)}
+        paths, _ = L.generate(CORNERS, OUT, L.CELLS, log=log, nets=nets, seeds=seeds)
+        print(f"regenerated {len(L.CELLS)} cells at {', '.join(CORNERS)} on {ncores()} cores "
+              f"({len(seeds)} setup/hold seeds) in {time.time() - t0:.0f} s", file=log)
+    out = {c: (p, L.CELLS) for c, p in zip(CORNERS, paths)}
+    out["seconds"] = round(time.time() - t0)
+    return out
 
 
 def start() -> Future:

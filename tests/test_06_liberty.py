@@ -14,8 +14,6 @@ from palet import liberty as L
 CORNERS = ["tt", "ss", "ff"]
 TOL = 0.10          # re-simulation vs Liberty table, relative
 STA = shutil.which("sta")
-# The full regeneration (every cell at every corner) costs about 2.4 CPU-hours of ngspice
-# (measured: 144 min user time); below this many cores the ss/ff flops are not regenerated.
 
 
 def _lib(corner):
@@ -235,6 +233,30 @@ def test_damaged_table_is_caught(cell, tmp_path):
     damaged = L.parse_liberty(dmg.read_text())
     assert not within(s, lib_value(damaged, cell, arc)), "halved delay not caught"
     assert L.compare_liberty(_lib(corner), dmg), "compare_liberty missed the halved value"
+
+
+@pytest.mark.slow
+@pytest.mark.damage
+def test_moved_setup_hold_seed_is_not_confirmed():
+    """The regeneration checks the committed setup/hold values first
+    (constraint_seeds).  A committed value moved by 3 grid steps must not come
+    back: the seeded search falls back to the bisection and returns the value
+    the true seed gives in two decks."""
+    from palet.charz import nldm
+    cell = "palet_fstspcdet_1"
+    rng = random.Random("palet-seed-" + cell)
+    corner = rng.choice(CORNERS)
+    kind, edge, v = rng.choice(L.CON_CASES)
+    key = (cell, corner, "con", kind, edge, v)
+    good = L.constraint_seeds([corner])[key]
+    n = _netlist(corner, cell)
+    args = (n.path, cell, corner, kind, edge, v, L.CON_SLEW, L.CON_LOAD)
+    val, decks = nldm.constraint(*args, seed=good)
+    assert decks == 2 and val == pytest.approx(good, abs=1e-16), (key, val, decks)
+    moved = good + 3 * nldm.CON_GRID
+    val2, decks2 = nldm.constraint(*args, seed=moved)
+    assert val2 == pytest.approx(good, abs=1e-16), f"{key}: moved seed {moved} gave {val2}"
+    assert decks2 > 2
 
 
 # ---------------------------------------------------------------- (e)

@@ -430,7 +430,7 @@ def flop_arc(spice: Path, subckt: str, corner: str, slew: float, load: float,
 
 
 # --------------------------------------------------------------------------
-# DET flop: setup / hold by parallel sweeps
+# DET flop: setup / hold on a fixed grid
 # --------------------------------------------------------------------------
 # Per case the clock starts at the level before the test edge, toggles at
 # 0.3 ns and back at 1.5 ns (two warm-up captures of 1 - v), and makes the
@@ -442,28 +442,32 @@ PUSH_OUT = 0.10
 SETUP_RANGE = (-0.5e-9, 1.0e-9)
 HOLD_RANGE = (-0.5e-9, 0.7e-9)
 FAR = 1.2e-9   # D settled this long before the edge: the nominal clock-to-Q
+CON_GRID = 1e-12   # a constraint is the first passing point of this grid
 
 
-def _con_deck(spice, subckt, corner, kind, edge, v, offsets, slew, load):
-    """One deck: instance 0 nominal (D settled FAR before the edge), then one
-    instance per offset.  setup: D goes 1-v -> v at Te - s.  hold: D goes to
-    v at Te - FAR and back to 1-v at Te + h.  Returns per instance
-    (tcq or None, Q level at the end)."""
+def _con_deck(spice, subckt, corner, kind, edge, v, off, slew, load):
+    """One deck, always the same two instances: X0 nominal (D settled FAR
+    before the edge) and X1 at offset `off`.  setup: D goes 1-v -> v at
+    Te - off.  hold: D goes to v at Te - FAR and back to 1-v at Te + off.
+    ngspice's time step follows every instance's events, so a deck's
+    numbers depend on what else is in it; with a fixed pair, pass/fail at
+    `off` is a function of `off` alone, whichever search asks for it.
+    Returns ((tcq or None, Q level at the end) of X0, same of X1)."""
     vdd = vdd_of(corner)
     te = CON_TE
     c0 = 0 if edge == "rise" else 1
-    lines = _header(spice, subckt, corner, f"{kind} {edge} D={v}")
+    lines = _header(spice, subckt, corner, f"{kind} {edge} D={v} offset {off:.4e}")
     lines += ["VCLK clk 0 " + pwl(c0, [(0.3e-9, 1 - c0), (1.5e-9, c0), (te, 1 - c0)], slew, vdd)]
     meas, names = [], []
     od = "RISE" if v else "FALL"
-    for k, off in enumerate([None] + list(offsets)):
+    for k, o in enumerate([None, off]):
         lines.append(f"VS{k} vs{k} 0 {vdd}")
-        if off is None:
+        if o is None:
             dp = [(te - FAR, v)]
         elif kind == "setup":
-            dp = [(te - off, v)]
+            dp = [(te - o, v)]
         else:
-            dp = [(te - FAR, v), (te + off, 1 - v)]
+            dp = [(te - FAR, v), (te + o, 1 - v)]
         lines.append(f"VD{k} d{k} 0 " + pwl(1 - v, dp, slew, vdd))
         lines.append(x_card(spice, subckt, {"D": f"d{k}", "CLK": "clk", "Q": f"q{k}",
                                              "VDD": f"vs{k}", "VSS": "0"}, f"X{k}"))
@@ -474,51 +478,70 @@ def _con_deck(spice, subckt, corner, kind, edge, v, offsets, slew, load):
         names += [f"tq{k}", f"ql{k}"]
     lines.append(f".tran 1p {te + CON_TAIL:.6e} 0 {CON_TMAX:.3e}")
     r = run_deck("\n".join(lines + meas + [".end"]) + "\n", names)
-    res = []
-    for k in range(len(offsets) + 1):
-        tq, ql = r[f"tq{k}"], r[f"ql{k}"]
-        res.append((None if tq is None else tq - te, ql))
-    return res
+    return tuple((None if r[f"tq{k}"] is None else r[f"tq{k}"] - te, r[f"ql{k}"]) for k in (0, 1))
+
+
+def _con_passes(spice, subckt, corner, kind, edge, v, i, slew, load) -> bool:
+    """Does D-to-edge offset i * CON_GRID pass?  Pass: Q reaches v with
+    clock-to-Q <= (1 + PUSH_OUT) * the nominal instance's, and is still v at
+    the end of the deck (CON_TAIL after the edge)."""
+    vdd = vdd_of(corner)
+    (nom, qnom), (tq, ql) = _con_deck(spice, subckt, corner, kind, edge, v, i * CON_GRID,
+                                      slew, load)
+    level = (lambda q: q > 0.8 * vdd) if v else (lambda q: q < 0.2 * vdd)
+    if nom is None or not level(qnom):
+        raise NldmError(f"{subckt} {corner}: nominal capture fails ({kind} {edge} D={v})")
+    return tq is not None and tq <= (1 + PUSH_OUT) * nom and level(ql)
 
 
 def constraint(spice: Path, subckt: str, corner: str, kind: str, edge: str, v: int,
-               slew: float, load: float, n: int = 10, rounds: int = 3) -> Tuple[float, float]:
+               slew: float, load: float, seed: Optional[float] = None) -> Tuple[float, int]:
     """Setup (kind 'setup': smallest D-before-CLK time) or hold ('hold':
-    smallest D-after-CLK time) for clock edge `edge` and D going to `v`, by
-    `rounds` sweeps of `n` parallel instances, each round refining the
-    interval between the last failing and first passing offset.  Pass:
-    Q reaches v with clock-to-Q <= (1 + PUSH_OUT) * nominal and is still v
-    at the end of the deck (CON_TAIL after the edge).  Returns (constraint [s], nominal tcq [s])."""
-    vdd = vdd_of(corner)
+    smallest D-after-CLK time) for clock edge `edge` and D going to `v`: the
+    smallest offset on the CON_GRID grid that passes while the grid point
+    below it fails (_con_passes), found by bisection between the ends of
+    SETUP_RANGE / HOLD_RANGE (the narrowest must fail, the widest pass).
+    seed: a value expected to be the answer (e.g. the committed Liberty's).
+    Its two grid points are simulated first; when the one below fails and
+    the seed passes, that is the answer the bisection would find (pass/fail
+    at a point does not depend on the search, see _con_deck); otherwise the
+    bisection runs, narrowed by what the two points showed.
+    Returns (constraint [s], number of decks run)."""
     lo, hi = SETUP_RANGE if kind == "setup" else HOLD_RANGE
-    nominal = None
-    for rnd in range(rounds):
-        if rnd == 0:   # the whole range, ends included
-            offs = [lo + (hi - lo) * i / (n - 1) for i in range(n)]
-        else:          # interior points: lo is known to fail, hi to pass
-            offs = [lo + (hi - lo) * (i + 1) / (n + 1) for i in range(n)]
-        res = _con_deck(spice, subckt, corner, kind, edge, v, offs, slew, load)
-        nom, qnom = res[0]
-        if nom is None or not ((qnom > 0.8 * vdd) if v else (qnom < 0.2 * vdd)):
-            raise NldmError(f"{subckt} {corner}: nominal capture fails ({kind} {edge} D={v})")
-        if nominal is None:
-            nominal = nom
-        lim = (1 + PUSH_OUT) * nominal
-        ok = [tq is not None and tq <= lim and ((ql > 0.8 * vdd) if v else (ql < 0.2 * vdd))
-              for tq, ql in res[1:]]
-        if rnd == 0:
-            if not ok[-1]:
-                raise NldmError(f"{subckt} {corner}: {kind} {edge} D={v} fails at the widest "
-                                f"offset {hi:g}")
-            if ok[0]:
-                raise NldmError(f"{subckt} {corner}: {kind} {edge} D={v} passes at the "
-                                f"narrowest offset {lo:g}: widen the range")
-            pts, oks = offs, ok
+    i_lo, i_hi = round(lo / CON_GRID), round(hi / CON_GRID)
+    decks = 0
+
+    def passes(i):
+        nonlocal decks
+        decks += 1
+        return _con_passes(spice, subckt, corner, kind, edge, v, i, slew, load)
+
+    known = {}          # grid index -> passed
+    if seed is not None:
+        s = round(seed / CON_GRID)
+        if i_lo < s <= i_hi:
+            known[s - 1], known[s] = passes(s - 1), passes(s)
+            if not known[s - 1] and known[s]:
+                return s * CON_GRID, decks
+    fail = max([i for i, ok in known.items() if not ok], default=None)
+    good = min([i for i, ok in known.items() if ok], default=None)
+    if good is None:
+        if not passes(i_hi):
+            raise NldmError(f"{subckt} {corner}: {kind} {edge} D={v} fails at the widest "
+                            f"offset {hi:g}")
+        good = i_hi
+    if fail is None:
+        if passes(i_lo):
+            raise NldmError(f"{subckt} {corner}: {kind} {edge} D={v} passes at the "
+                            f"narrowest offset {lo:g}: widen the range")
+        fail = i_lo
+    if fail > good:
+        raise NldmError(f"{subckt} {corner}: {kind} {edge} D={v}: offset {fail * CON_GRID:g} "
+                        f"fails above a passing {good * CON_GRID:g} (not monotonic)")
+    while good - fail > 1:
+        mid = (fail + good) // 2
+        if passes(mid):
+            good = mid
         else:
-            pts, oks = [lo] + offs + [hi], [False] + ok + [True]
-        # first point from which every later point passes
-        first = len(oks) - 1
-        while first > 0 and oks[first - 1]:
-            first -= 1
-        lo, hi = pts[first - 1], pts[first]
-    return hi, nominal
+            fail = mid
+    return good * CON_GRID, decks

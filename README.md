@@ -86,8 +86,13 @@ ngspice's time-step control moves the fourth digit; groups, attributes and strin
 Extracted netlists list their parasitics in a sorted order (Magic's order changes from run to run, and
 ngspice's results follow it). In `make test` the 1.2 V Liberty regeneration, the longest job, starts when
 pytest has collected its test. It runs in the background on netlists taken first (tests/liberty_regen.py).
-With fewer than 8 cores the flops' ss/ff tables are not regenerated: the seeded arc re-simulation covers
-them.
+Every cell is regenerated at all three corners on any core count. A flop's setup/hold value is the first
+passing point of a 1 ps grid (`palet.charz.nldm.constraint`: bisection over decks of one fixed instance
+pair, so pass/fail at a point does not depend on the search); `make lib` searches from scratch, the CI
+regeneration first simulates the two grid points of the committed value and runs the bisection only when
+they do not bracket it, which gives the same number in 2 decks instead of about 13
+(`tests/test_06_liberty.py::test_moved_setup_hold_seed_is_not_confirmed` moves a committed value by 3 ps
+and requires the search to return the true one).
 
 Reports: `reports/det_flops.md` (`make det-report`: the six DET flops and the kit's sg13g2_dfrbp_1, extracted from the kit GDS at
 run time, Fig. 14 check, clock-to-Q, setup/hold, power at 10/25/50 % activity with the paper's driver subtraction, PDP,
