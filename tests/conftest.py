@@ -21,11 +21,19 @@ def pytest_configure(config):
 LIBERTY_REGEN: dict = {}
 
 
+REGEN_TEST = "tests/test_06_liberty.py::test_committed_equals_regenerated"
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """The comparison with the regenerated Liberty runs last, so that the other tests
+    run while the background regeneration goes on instead of waiting for it."""
+    items.sort(key=lambda i: i.nodeid.startswith(REGEN_TEST))
+
+
 def pytest_collection_finish(session):
     if session.config.option.collectonly:
         return
-    if any(i.nodeid.startswith("tests/test_06_liberty.py::test_committed_equals_regenerated")
-           for i in session.items):
+    if any(i.nodeid.startswith(REGEN_TEST) for i in session.items):
         import liberty_regen
         LIBERTY_REGEN["future"] = liberty_regen.start()
 
