@@ -10,6 +10,7 @@ import sys
 import pytest
 
 from palet import liberty as L
+from palet import run_seed
 
 CORNERS = ["tt", "ss", "ff"]
 TOL = 0.10          # re-simulation vs Liberty table, relative
@@ -108,9 +109,9 @@ def _netlist(corner, cell):
 
 
 def pick_arc(cell: str):
-    """One arc of `cell`, chosen at random but seeded from the cell name:
+    """One arc of `cell`, chosen at random, seeded by the cell name and palet.run_seed() (the commit):
     (corner, description dict)."""
-    rng = random.Random("palet-liberty-" + cell)
+    rng = random.Random(f"palet-liberty-{cell}-{run_seed()}")
     corner = rng.choice(CORNERS)
     if cell in L.COMB:
         inp, out, _ = L.COMB[cell]
@@ -189,7 +190,7 @@ def test_three_state_enable_arc_resimulated(cell):
     re-simulated alone (one slew, one load) against its table."""
     from palet.charz import tristate
     inp, en, out, inv = L.TRISTATE[cell]
-    rng = random.Random("palet-enable-" + cell)
+    rng = random.Random(f"palet-enable-{cell}-{run_seed()}")
     corner, i, j = rng.choice(CORNERS), rng.randrange(len(L.SLEWS)), rng.randrange(len(L.LOADS))
     d = rng.choice(["rise", "fall"])
     lib = L.parse_liberty(_lib(corner).read_text())
@@ -244,7 +245,7 @@ def test_moved_setup_hold_seed_is_not_confirmed():
     the true seed gives in two decks."""
     from palet.charz import nldm
     cell = "palet_fstspcdet_1"
-    rng = random.Random("palet-seed-" + cell)
+    rng = random.Random(f"palet-seed-{cell}-{run_seed()}")
     corner = rng.choice(CORNERS)
     kind, edge, v = rng.choice(L.CON_CASES)
     key = (cell, corner, "con", kind, edge, v)

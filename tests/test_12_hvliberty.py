@@ -14,6 +14,7 @@ import pytest
 from palet import harness
 from palet import hvliberty as H
 from palet import liberty as L
+from palet import run_seed
 
 CORNERS = ["tt", "ss", "ff"]
 TOL = 0.10
@@ -152,8 +153,8 @@ def test_multi_supply_attributes(corner, built_cells):
 
 # ---------------------------------------------------------------- re-simulation
 def pick_arc(cell):
-    """One arc of `cell`, drawn with a generator seeded by the cell name."""
-    rng = random.Random("palet-hvliberty-" + cell)
+    """One arc of `cell`, drawn with a generator seeded by the cell name and palet.run_seed() (the commit)."""
+    rng = random.Random(f"palet-hvliberty-{cell}-{run_seed()}")
     corner = rng.choice(CORNERS)
     s = H.HV_SPECS[cell]
     if s.kind == "phys":

@@ -8,6 +8,7 @@ import pytest
 
 from palet import hvliberty as H
 from palet import shifters_report as R
+from palet import run_seed
 
 
 def _report() -> str:
@@ -39,14 +40,14 @@ def test_compare_reports_catches_a_changed_number():
 @pytest.mark.slow
 @pytest.mark.parametrize("cell", sorted(c for c, s in H.HV_SPECS.items() if s.kind != "phys"))
 def test_report_row_regenerates(cell):
-    """One row per cell (corner drawn with a generator seeded by the cell name)
+    """One row per cell (corner drawn with a generator seeded by the cell name and the commit)
     re-simulated and compared with the committed report (compare_reports'
     tolerance).  The whole report: `make check-reports` (about 17 CPU-minutes,
     too long for every CI run)."""
     if cell not in H.hv_cells():
         assert f"| {cell} |" not in _report(), f"{cell} has no layout source but is reported"
         return
-    corner = random.Random("palet-shifters-" + cell).choice(sorted(R.CORNERS))
+    corner = random.Random(f"palet-shifters-{cell}-{run_seed()}").choice(sorted(R.CORNERS))
     t0 = time.time()
     row, diffs = R.spot_check(cell, corner, _report())
     print(f"{cell} {corner} ({time.time() - t0:.1f} s): {row}")

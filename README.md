@@ -10,7 +10,11 @@ On a fresh machine (IHP SG13G2 0.3.0 under `$PDK_ROOT`, `$PYTHON_EXE` = a Python
     make setup && make      # make the venv, build every cell (GDS, netlists), write and check views/palet.lef
     make test               # rebuild from source, kit DRC/LVS/abutment per cell, damage tests, view checks
 
-`.ci/run` runs exactly these two.
+`.ci/run` runs exactly these two. Measured on clean clones of main: 2410 s on 2 cores (`taskset -c 0,1`),
+every check of the 8-core run included (nothing depends on the core count).
+The tests that draw a random arc, report row or setup/hold case to re-simulate seed their choice with the
+commit under test (`palet.run_seed()`), so each landing checks other points; `PALET_SEED=<commit> make test`
+repeats a run's choices.
 
 ## Layout of the repository
 
