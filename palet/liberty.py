@@ -18,7 +18,9 @@ transitions 20 % -> 80 % (slew_derate_from_library 1, as the kit's
 sg13g2_stdcell Liberty files), energies from the cell's own supply source.
 Dual-edge flops: clock-to-Q tables for the rising and for the falling CLK
 edge; setup / hold per CLK edge and D direction as scalars (CLK and D slew
-CON_SLEW, load CON_LOAD) by a 10 % clock-to-Q push-out criterion.
+CON_SLEW, load CON_LOAD) by a 10 % clock-to-Q push-out criterion, the first
+passing point of a 1 ps grid (palet.charz.nldm.constraint; --seed checks the
+committed values first and gives the same numbers in fewer decks).
 
 Determinism and comparison: every number is written with NUM_DIGITS (4)
 significant digits, cells sorted by name, no date in the file; ngspice is

@@ -10,8 +10,9 @@ On a fresh machine (IHP SG13G2 0.3.0 under `$PDK_ROOT`, `$PYTHON_EXE` = a Python
     make setup && make      # make the venv, build every cell (GDS, netlists), write and check views/palet.lef
     make test               # rebuild from source, kit DRC/LVS/abutment per cell, damage tests, view checks
 
-`.ci/run` runs exactly these two. Measured on clean clones of main: 2410 s on 2 cores (`taskset -c 0,1`),
-every check of the 8-core run included (nothing depends on the core count).
+`.ci/run` runs exactly these two. Measured on clean clones of main (430 tests, every check on any core count):
+2410 s and 2682 s on 2 cores (`taskset -c 0,1`; the second beside another CI run), 1473 s on 6 cores,
+1075 s on 8 cores.
 The tests that draw a random arc, report row or setup/hold case to re-simulate seed their choice with the
 commit under test (`palet.run_seed()`), so each landing checks other points; `PALET_SEED=<commit> make test`
 repeats a run's choices.
