@@ -732,7 +732,7 @@ def constraint_seeds(corners: Sequence[str], lib_dir: Union[str, Path] = VIEWS) 
                     t = timing_group(lib, name, "D", "CLK", ttype)
                     vals = numbers(next(x for k, x in t.sub(f"{'rise' if v else 'fall'}_constraint")[0].attrs
                                         if k == "values"))
-                except (StopIteration, IndexError, KeyError, LookupError):
+                except (StopIteration, LookupError):   # no such group or value: no seed
                     continue
                 if vals:
                     seeds[(name, corner, "con", kind, edge, v)] = vals[0] * 1e-9

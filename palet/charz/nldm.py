@@ -38,9 +38,9 @@ class NldmError(RuntimeError):
 
 
 def run_deck(deck: str, names, keep: Optional[Path] = None) -> Dict[str, Optional[float]]:
-    """palet.charz.sim.run_deck with one OpenMP thread per ngspice (ngspice 45
-    defaults to 2; these benches run many decks in parallel, one per core)."""
-    return sim.run_deck(deck, names, keep, threads=1, timeout=3600)
+    """palet.charz.sim.run_deck (one OpenMP thread, its default) with a one-hour
+    timeout: the longest NLDM decks run for minutes on a loaded machine."""
+    return sim.run_deck(deck, names, keep, timeout=3600)
 
 
 def vdd_of(corner: str) -> float:
